@@ -1,0 +1,174 @@
+# ===========================================================================
+# loops.py  MDAC loop gains in hold and sampling, by double injection
+# ===========================================================================
+# The stage under test and its next stage are copied from the product
+# netlists with probes added: zero-volt series sources and zero-amp current
+# sources at each break point. Switches sit static in hold (or sampling).
+# Keepers (1 Gohm paths, and an ideal copy of the switched-capacitor CMFB's
+# DC level) give the floating capacitor nodes an operating point; they act
+# below a few kHz, far under every loop's crossover.
+import numpy as np
+
+from bamvik import measure, spicerun
+from bamvik.loop import (add_lines, middlebrook, rename_subckt, replace_model, replace_node,
+                         subckt)
+from bamvik.spicerun import ROOT
+
+KEEP = "1e9"
+KEEP_CM = "1e8"
+
+# OTA internals the probes need: CMFB node, its DC reference, the devices it
+# controls, and each booster's output with the cascode that it drives
+OTAS = {
+    "ota_stage1": dict(file="spice/ota_stage1.spice", cmfb="vcmfb", ref="vcmref",
+                       controlled=["XMPCP", "XMPCN"],
+                       boosters={"booster_n": ("gnp", "XMCNP"), "booster_p": ("gpp", "XMCPP")}),
+    "ota_stage2": dict(file="spice/ota_stage2.spice", cmfb="vcmfb", ref="vcmref",
+                       controlled=["XMPCP", "XMPCN"],
+                       boosters={"booster_n": ("gnp", "XMCNP"), "booster_p": ("gpp", "XMCPP")}),
+    "ota_backend_half": dict(file="spice/ota_backend.spice", cmfb="cmfb", ref="vbn",
+                             controlled=["XM3", "XM4"], boosters={}),
+    "ota_backend_floor": dict(file="spice/ota_backend.spice", cmfb="cmfb", ref="vbn",
+                              controlled=["XM3", "XM4"], boosters={}),
+}
+
+
+def read(path):
+    return (ROOT / path).read_text()
+
+
+def probed_ota(name, tag):
+    """OTA copy with probes at the CMFB gate and at each booster output."""
+    info = OTAS[name]
+    lines = rename_subckt(subckt(read(info["file"]), name), f"{name}_{tag}")
+    for device in info["controlled"]:
+        lines = replace_node(lines, device, info["cmfb"], "probe_cmg")
+    extra = [f"Vzc probe_cmg {info['cmfb']} DC 0 AC 0",
+             f"Izc 0 {info['cmfb']} AC 0",
+             f"Ekc probe_cmk 0 VOL='(v(voutp)+v(voutn))/2 - v(vocm) + v({info['ref']})'",
+             f"Rkc probe_cmk {info['cmfb']} {KEEP}"]
+    for kind, (node, cascode) in info["boosters"].items():
+        lines = replace_node(lines, cascode, node, f"probe_{kind}")
+        extra += [f"Vz{kind} probe_{kind} {node} DC 0 AC 0", f"Iz{kind} 0 {node} AC 0"]
+    return add_lines(lines, extra)
+
+
+def probed_mdac(file, name, ota_instance, tag, probe=True):
+    """MDAC copy with keepers, the probed OTA and differential output probes."""
+    lines = rename_subckt(subckt(read(file), name), f"{name}_{tag}")
+    ota_line = next(line for line in lines if line.split()[0].lower() == ota_instance.lower())
+    fields = ota_line.split()
+    sum_p, sum_n, out_p, out_n = fields[1:5]
+    ota = fields[-1]
+    lines = replace_model(lines, ota_instance, f"{ota}_{tag}")
+    extra = [f"Rks1 {sum_p} vcmi {KEEP_CM}", f"Rks2 {sum_n} vcmi {KEEP_CM}"]
+    for line in lines:
+        parts = line.split()
+        if len(parts) >= 4 and parts[3].lower() == "cap_cmim" and parts[1] in (sum_p, sum_n):
+            extra.append(f"Rk{parts[0]} {parts[1]} {parts[2]} {KEEP}")
+    if probe:
+        lines = replace_node(lines, ota_instance, out_p, "probe_xp")
+        lines = replace_node(lines, ota_instance, out_n, "probe_xn")
+        extra += [f"Vzp {out_p} probe_xp DC 0 AC 0", f"Vzn {out_n} probe_xn DC 0 AC 0 180",
+                  "Izp 0 probe_xp AC 0", "Izn 0 probe_xn AC 0 180"]
+    return add_lines(lines, extra), ota
+
+
+# ---------------------------------------------------------------------------
+# measurements: probe sources, driver and load nodes
+# ---------------------------------------------------------------------------
+def probes(dut, ota_instance, ota):
+    """Each loop: its voltage and current sources and its x (driver) and y (load) nodes."""
+    inner = f"{dut}.{ota_instance}"
+    found = {"cm": dict(v=[f"v.{inner}.vzc"], i=[f"i.{inner}.izc"],
+                        x=[f"{inner}.{OTAS[ota]['cmfb']}"], y=[f"{inner}.probe_cmg"])}
+    for kind, (node, _) in OTAS[ota]["boosters"].items():
+        found[kind] = dict(v=[f"v.{inner}.vz{kind}"], i=[f"i.{inner}.iz{kind}"],
+                           x=[f"{inner}.{node}"], y=[f"{inner}.probe_{kind}"])
+    return found
+
+
+def differential(dut, out_p, out_n):
+    return dict(v=[f"v.{dut}.vzp", f"v.{dut}.vzn"], i=[f"i.{dut}.izp", f"i.{dut}.izn"],
+                x=[f"{dut}.probe_xp", f"{dut}.probe_xn"], y=[out_p, out_n])
+
+
+def control(loops, frequencies="dec 40 1e3 2e10"):
+    """Two AC runs a loop, each writing its ratios' ingredients."""
+    lines = [".control", "op"]
+    for name, probe in loops.items():
+        for mode in ("v", "i"):
+            for device in probe[mode]:
+                lines.append(f"alter @{device}[acmag]=1")
+            lines.append(f"ac {frequencies}")
+            if mode == "v":
+                vectors = [f"v({node})" for node in probe["x"] + probe["y"]]
+            else:
+                vectors = [f"i({device.replace('i.', 'v.', 1).replace('.iz', '.vz')})"
+                           for device in probe["i"]]
+            columns = " ".join(f"real({v}) imag({v})" for v in vectors)
+            lines.append(f"wrdata {name}_{mode}.txt {columns}")
+            for device in probe[mode]:
+                lines.append(f"alter @{device}[acmag]=0")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def complex_columns(path, count):
+    from bamvik import results
+    frequency, data = results.wrdata(path, 2 * count)
+    values = data[:, 0::2] + 1j * data[:, 1::2]
+    return frequency, values
+
+
+def loop_gain(folder, name, sides):
+    """Middlebrook's loop gain of one probe from its two runs."""
+    frequency, volts = complex_columns(folder / f"{name}_v.txt", 2 * sides)
+    _, currents = complex_columns(folder / f"{name}_i.txt", sides)
+    if sides == 1:
+        tv = -volts[:, 0] / volts[:, 1]
+        into_load = -currents[:, 0]
+        ti = (1 - into_load) / into_load
+    else:
+        tv = -(volts[:, 0] - volts[:, 1]) / (volts[:, 2] - volts[:, 3])
+        load_p, load_n = -currents[:, 0], -currents[:, 1]
+        driver_p, driver_n = 1 - load_p, -1 - load_n
+        ti = (driver_p - driver_n) / (load_p - load_n)
+    return frequency, middlebrook(tv, ti)
+
+
+def margins(folder, loops):
+    found = {}
+    for name, probe in loops.items():
+        frequency, gain = loop_gain(folder, name, len(probe["x"]))
+        found[name] = measure.phase_margin(frequency, gain)
+    return found
+
+
+# ---------------------------------------------------------------------------
+# decks
+# ---------------------------------------------------------------------------
+PHASES = {
+    # s sb se h hb dp dpb dn dnb dz dzb; hold takes D = 0, sampling no decision
+    "hold": "lo hi lo hi lo lo hi lo hi hi lo",
+    "sampling": "hi lo hi lo hi lo hi lo hi lo hi",
+}
+OTHER = {"hold": "sampling", "sampling": "hold"}
+
+
+def sources(supply):
+    return f"""
+Vsup  sup 0 {supply}
+Rsup  sup vdd 0.2
+Vhi   hi  0 {supply}
+Vlo   lo  0 0
+Vrp   rp  0 0.8
+Rrp   rp  vrefp 5
+Vrn   rn  0 0.4
+Rrn   rn  vrefn 5
+Vcmin cin 0 0.55
+Rvip  cin vip 1k
+Rvin  cin vin 1k
+Xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi pre preb vdd 0 bias
+Xref  vrefp vrefn t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 reference_ladder
+"""

@@ -1,0 +1,520 @@
+// ---------------------------------------------------------------------------
+// logic_bench.sv  Self-checking testbench of the conversion logic
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module logic_bench;
+
+    // -----------------------------------------------------------------------
+    // Timing and plan sizes
+    // -----------------------------------------------------------------------
+
+    localparam real Period       = 65.1;
+    localparam real ClockRise    = 32.5;
+    localparam real ClockFall    = 64.4;
+    localparam real OddBlank     = 31.0;   // odd stages and flash go unknown
+    localparam real OddLatch     = 31.6;   // p1e falls, force bits held
+    localparam real OddDecide    = 33.0;   // odd stages and flash valid
+    localparam real EvenBlank    = 63.5;
+    localparam real EvenLatch    = 64.1;   // p2e falls
+    localparam real EvenDecide   = 65.5;
+    localparam real CheckTime    = 20.0;
+    localparam int  Latency      = 5;      // sample n is checked in period n + 5
+    localparam int  MaxSamples   = 8192;
+    localparam int  Levels       = 32;     // stage-1 force levels a pattern
+
+    // Stage-1 force patterns, in the order they are run
+    localparam int PatternZero  = 0;       // 01
+    localparam int PatternPlus  = 1;       // 11
+    localparam int PatternMinus = 2;       // 00
+    localparam int PatternIllegal = 3;     // 10
+
+    // -----------------------------------------------------------------------
+    // Device under test
+    // -----------------------------------------------------------------------
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic [18:0] code = 'x;
+    logic        scan_clk = 1'b0;
+    logic        scan_in = 1'b0;
+    logic        scan_update = 1'b0;
+    logic [9:0]  dout;
+    logic [8:0]  backend;
+    logic        forced;
+    logic [7:0]  force_en;
+    logic [15:0] force_code;
+
+    bamvik_logic dut (.*);
+
+    // -----------------------------------------------------------------------
+    // Sample plan and records
+    // -----------------------------------------------------------------------
+
+    real sample_x        [0:MaxSamples-1];
+    int  sample_illegal  [0:MaxSamples-1];  // stages (bit k-1) that give 10
+    int  sample_flash    [0:MaxSamples-1];  // flash pattern {f2, f1, f0}, or -1
+    bit  sample_checked  [0:MaxSamples-1];
+    int  sample_pattern  [0:MaxSamples-1];  // stage-1 force pattern, or -1
+    int  sample_level    [0:MaxSamples-1];  // force level index, or -1
+
+    real residue         [0:MaxSamples-1];
+    logic [1:0] stage_code [0:MaxSamples-1][1:8];
+    logic [2:0] flash_code [0:MaxSamples-1];
+    int  analog_forced   [0:MaxSamples-1];  // stages whose decision was forced
+    bit  expected_forced [0:MaxSamples-1];
+
+    int  backend_seen    [0:3][0:Levels-1];
+    bit  backend_valid   [0:3][0:Levels-1];
+
+    int  samples = 0;
+    int  periods = 0;
+    int  failures = 0;
+    int  edge_points = 0;
+    logic [23:0] force_model = '0;
+
+    // -----------------------------------------------------------------------
+    // Reference arithmetic
+    // -----------------------------------------------------------------------
+
+    function automatic int decision_value(input logic [1:0] pair);
+        if (pair === 2'b11) return 1;
+        if (pair === 2'b00) return -1;
+        return 0;
+    endfunction
+
+    function automatic int ones(input logic [2:0] bits);
+        return int'(bits[0]) + int'(bits[1]) + int'(bits[2]);
+    endfunction
+
+    function automatic logic [1:0] ideal_pair(input real r);
+        if (r > 0.25)  return 2'b11;
+        if (r < -0.25) return 2'b00;
+        return 2'b01;
+    endfunction
+
+    function automatic logic [2:0] ideal_flash(input real r);
+        return {r > 0.5, r > 0.0, r > -0.5};
+    endfunction
+
+    // Stage codes of an ideal converter, packed {flash, stage 8 .. stage 1}
+    function automatic logic [18:0] ideal_codes(input real x);
+        logic [18:0] packed_codes;
+        real r;
+        r = x;
+        for (int k = 1; k <= 8; k++) begin
+            packed_codes[2*k-1 -: 2] = ideal_pair(r);
+            r = 2.0 * r - decision_value(packed_codes[2*k-1 -: 2]);
+        end
+        packed_codes[18:16] = ideal_flash(r);
+        return packed_codes;
+    endfunction
+
+    function automatic int ideal_code(input real x);
+        int n;
+        n = $floor((x + 1.0) * 512.0);
+        if (n < 0)    n = 0;
+        if (n > 1023) n = 1023;
+        return n;
+    endfunction
+
+    function automatic real code_centre(input real n);
+        return (n + 0.5) / 512.0 - 1.0;
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Plan building
+    // -----------------------------------------------------------------------
+
+    function automatic void add_sample(input real x, input bit checked);
+        sample_x[samples]       = x;
+        sample_illegal[samples] = 0;
+        sample_flash[samples]   = -1;
+        sample_checked[samples] = checked;
+        sample_pattern[samples] = -1;
+        sample_level[samples]   = -1;
+        samples++;
+    endfunction
+
+    // Filler centres in a scrambled order, so a misaligned stage shows
+    function automatic void add_fillers(input int count, input int seed);
+        for (int i = 0; i < count; i++) add_sample(code_centre((seed + 397 * i) % 1024), 1'b1);
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Clock (analog p2, buffered)
+    // -----------------------------------------------------------------------
+
+    task automatic wait_until(input real t);
+        if (t > $realtime) #(t - $realtime);
+    endtask
+
+    int rise_count = 0;
+    int fall_count = 0;
+
+    initial begin
+        wait (periods > 0);
+        for (int m = 0; m < periods; m++) begin
+            wait_until(m * Period + ClockRise);
+            clk = 1'b1;
+            wait_until(m * Period + ClockFall);
+            clk = 1'b0;
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Pipeline model
+    // -----------------------------------------------------------------------
+
+    // Decision of stage k for sample n, from the force bits it latched
+    task automatic decide_stage(input int k, input int n, input logic [23:0] latched);
+        logic [1:0] pair;
+        if (n < 0 || n >= samples) return;
+        if (k == 1) residue[n] = sample_x[n];
+        if (latched[16+k-1] === 1'b1) begin
+            pair = latched[2*k-1 -: 2];
+            analog_forced[n] |= 1 << (k - 1);
+        end else if (latched[16+k-1] !== 1'b0) begin
+            pair = 2'bxx;
+            failures++;
+            $display("FAIL sample %0d: force_en of stage %0d unknown at its decision", n, k);
+        end else if (sample_illegal[n] & (1 << (k - 1))) begin
+            pair = 2'b10;
+        end else begin
+            pair = ideal_pair(residue[n]);
+        end
+        stage_code[n][k] = pair;
+        code[2*k-1 -: 2] = pair;
+        residue[n] = 2.0 * residue[n] - decision_value(pair);
+    endtask
+
+    task automatic decide_flash(input int n);
+        logic [2:0] bits;
+        if (n < 0 || n >= samples) return;
+        bits = sample_flash[n] >= 0 ? 3'(sample_flash[n]) : ideal_flash(residue[n]);
+        flash_code[n] = bits;
+        code[18:16] = bits;
+    endtask
+
+    // Each stage holds its code one period from its decision. The bench
+    // blanks the code to X for 2 ns around every decision, so a capture on
+    // the wrong clock edge reads X.
+    initial begin
+        logic [23:0] odd_latched, even_latched;
+        wait (periods > 0);
+        for (int m = 0; m < periods; m++) begin
+            wait_until(m * Period + OddBlank);
+            for (int k = 1; k <= 7; k += 2) code[2*k-1 -: 2] = 2'bxx;
+            code[18:16] = 3'bxxx;
+            wait_until(m * Period + OddLatch);
+            odd_latched = {force_en, force_code};
+            wait_until(m * Period + OddDecide);
+            for (int k = 1; k <= 7; k += 2) decide_stage(k, m - (k - 1) / 2, odd_latched);
+            decide_flash(m - 4);
+
+            wait_until(m * Period + EvenBlank);
+            for (int k = 2; k <= 8; k += 2) code[2*k-1 -: 2] = 2'bxx;
+            wait_until(m * Period + EvenLatch);
+            even_latched = {force_en, force_code};
+            wait_until(m * Period + EvenDecide);
+            for (int k = 2; k <= 8; k += 2) decide_stage(k, m - (k - 2) / 2, even_latched);
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Expected forced tag
+    // -----------------------------------------------------------------------
+
+    // A word is tagged when force_en of any stage was set at the edge that
+    // took that stage's code.
+    task automatic tag_capture(input int k, input int n);
+        if (n >= 0 && n < samples && force_model[16+k-1]) expected_forced[n] = 1'b1;
+    endtask
+
+    always @(negedge clk) begin
+        for (int k = 1; k <= 7; k += 2) tag_capture(k, fall_count - (k - 1) / 2);
+        fall_count++;
+    end
+
+    always @(posedge clk) begin
+        for (int k = 2; k <= 8; k += 2) tag_capture(k, rise_count - k / 2);
+        rise_count++;
+    end
+
+    // -----------------------------------------------------------------------
+    // Output checks
+    // -----------------------------------------------------------------------
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL %s", message);
+    endtask
+
+    task automatic check_force_outputs(input string where);
+        if ({force_en, force_code} !== force_model)
+            fail($sformatf("%s: force_en %b force_code %b, expected %b", where, force_en, force_code, force_model));
+    endtask
+
+    task automatic check_sample(input int n);
+        int dout_expected, backend_expected, d1;
+        string where;
+        where = $sformatf("sample %0d (x %0.6f)", n, sample_x[n]);
+
+        backend_expected = 254 + ones(flash_code[n]);
+        for (int k = 2; k <= 8; k++) backend_expected += decision_value(stage_code[n][k]) * (1 << (9 - k));
+        d1 = decision_value(stage_code[n][1]);
+        dout_expected = 510 + 256 * d1 + ones(flash_code[n]);
+        for (int k = 2; k <= 8; k++) dout_expected += decision_value(stage_code[n][k]) * (1 << (9 - k));
+
+        if (dout_expected != 256 + 256 * d1 + backend_expected)
+            fail($sformatf("%s: reference dout %0d and backend %0d disagree", where, dout_expected, backend_expected));
+
+        // Unforced legal codes must give the ideal transfer
+        if (analog_forced[n] == 0 && sample_illegal[n] == 0 && sample_flash[n] < 0
+            && dout_expected != ideal_code(sample_x[n]))
+            fail($sformatf("%s: reference dout %0d, ideal code %0d", where, dout_expected, ideal_code(sample_x[n])));
+
+        if (dout !== 10'(dout_expected))
+            fail($sformatf("%s: dout %b, expected %0d", where, dout, dout_expected));
+        if (backend !== 9'(backend_expected))
+            fail($sformatf("%s: backend %b, expected %0d", where, backend, backend_expected));
+        if (forced !== expected_forced[n])
+            fail($sformatf("%s: forced %b, expected %b", where, forced, expected_forced[n]));
+        check_force_outputs(where);
+
+        if (sample_level[n] >= 0) begin
+            backend_seen[sample_pattern[n]][sample_level[n]]  = backend;
+            backend_valid[sample_pattern[n]][sample_level[n]] = 1'b1;
+        end
+    endtask
+
+    initial begin
+        wait (periods > 0);
+        for (int m = 0; m < periods; m++) begin
+            wait_until(m * Period + CheckTime);
+            if (m - Latency >= 0 && m - Latency < samples && sample_checked[m - Latency])
+                check_sample(m - Latency);
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Scan port
+    // -----------------------------------------------------------------------
+
+    function automatic logic [23:0] force_word(input logic [7:0] enable, input logic [15:0] pairs);
+        return {enable, pairs};
+    endfunction
+
+    // Shift a word MSB first on a 40 ns scan clock, free of clk
+    task automatic scan_shift(input logic [23:0] word);
+        for (int i = 23; i >= 0; i--) begin
+            scan_in = word[i];
+            #17.3 scan_clk = 1'b1;
+            #20.0 scan_clk = 1'b0;
+            #2.7;
+        end
+        scan_in = 1'b0;
+    endtask
+
+    // Update at a set offset into a period, then hold the model register
+    task automatic scan_update_at(input int m, input real offset, input logic [23:0] word);
+        wait_until(m * Period + offset);
+        scan_update = 1'b1;
+        force_model = word;
+        #5.0 scan_update = 1'b0;
+    endtask
+
+    task automatic load_force(input int m, input real offset, input logic [23:0] word);
+        scan_shift(word);
+        scan_update_at(m, offset, word);
+    endtask
+
+    // -----------------------------------------------------------------------
+    // Sequence
+    // -----------------------------------------------------------------------
+
+    int phase_scan_load, phase_patterns, phase_x_scan, phase_tag, phase_reset;
+    int pattern_start [0:3];
+    int tag_start;
+    int reset_period;
+
+    initial begin
+        logic [18:0] centre_codes, edge_codes;
+        logic [15:0] pattern_pairs [0:3];
+        pattern_pairs[PatternZero]    = 16'b01;
+        pattern_pairs[PatternPlus]    = 16'b11;
+        pattern_pairs[PatternMinus]   = 16'b00;
+        pattern_pairs[PatternIllegal] = 16'b10;
+
+        // Start-up, unchecked
+        for (int i = 0; i < 4; i++) add_sample(0.0, 1'b0);
+
+        // Every code centre, scrambled; edge points where the codes differ.
+        // Every stage threshold of the ideal pipeline falls on a code edge, so
+        // a centre stands for its whole code.
+        for (int i = 0; i < 1024; i++) begin
+            int n;
+            n = (i * 397 + 11) % 1024;
+            add_sample(code_centre(n), 1'b1);
+            centre_codes = ideal_codes(code_centre(n));
+            edge_codes = ideal_codes((n + 0.02) / 512.0 - 1.0);
+            if (edge_codes !== centre_codes) begin
+                add_sample((n + 0.02) / 512.0 - 1.0, 1'b1);
+                edge_points++;
+            end
+            edge_codes = ideal_codes((n + 0.98) / 512.0 - 1.0);
+            if (edge_codes !== centre_codes) begin
+                add_sample((n + 0.98) / 512.0 - 1.0, 1'b1);
+                edge_points++;
+            end
+        end
+
+        // Over-range to |x| = 1.25, each between two in-range centres
+        for (int i = 0; i <= 64; i++) begin
+            add_sample(1.0 + 0.25 * i / 64.0, 1'b1);
+            add_fillers(1, 31 * i);
+            add_sample(-1.0 - 0.25 * i / 64.0, 1'b1);
+            add_fillers(1, 31 * i + 500);
+        end
+
+        // Illegal 10 on each stage alone, then on every set of stages
+        for (int k = 1; k <= 8; k++) begin
+            for (int i = 0; i < 32; i++) begin
+                add_sample(code_centre((i * 32 + 5 * k) % 1024), 1'b1);
+                sample_illegal[samples-1] = 1 << (k - 1);
+            end
+        end
+        for (int set = 1; set < 256; set++) begin
+            add_sample(code_centre((set * 149) % 1024), 1'b1);
+            sample_illegal[samples-1] = set;
+        end
+
+        // Every flash pattern, bubbles included
+        for (int pattern = 0; pattern < 8; pattern++) begin
+            for (int i = 0; i < 8; i++) begin
+                add_sample(code_centre((pattern * 128 + i * 16 + 3) % 1024), 1'b1);
+                sample_flash[samples-1] = pattern;
+            end
+        end
+
+        // Scan load while converting, then stage 1 forced to each pattern.
+        // Each block shifts during its first 16 samples and updates in p1
+        // of its 16th, so stage 1 latches and the logic tags the same word.
+        phase_scan_load = samples;
+        add_fillers(16, 7);
+        for (int p = 0; p < 4; p++) begin
+            pattern_start[p] = samples;
+            add_fillers(16, 100 * p + 3);
+            for (int j = 0; j < Levels; j++) begin
+                add_sample(-0.5 + (j + 0.37) / Levels, 1'b1);
+                sample_pattern[samples-1] = p;
+                sample_level[samples-1]   = j;
+            end
+            add_fillers(16, 100 * p + 51);
+        end
+
+        // Force cleared, then X on scan_in with scan_update low
+        phase_x_scan = samples;
+        add_fillers(48, 901);
+
+        // Forced tag: stage 8 alone, stage 5 alone, stage 2 with 10, every
+        // stage at once; each set then cleared
+        tag_start = samples;
+        add_fillers(8 * 32, 17);
+
+        // Reset in the middle of a conversion; the samples it cuts are
+        // not checked
+        phase_reset = samples;
+        reset_period = samples + 32;
+        add_fillers(64, 333);
+        for (int n = reset_period - 5; n <= reset_period + 3; n++) sample_checked[n] = 1'b0;
+
+        periods = samples + Latency + 2;
+        $display("samples %0d, edge points that differ from their centre %0d", samples, edge_points);
+
+        // Reset with unknown inputs
+        rst_n = 1'b0;
+        scan_in = 1'bx;
+        #3.0;
+        if ({dout, backend, forced, force_en, force_code} !== '0)
+            fail($sformatf("reset: outputs %b", {dout, backend, forced, force_en, force_code}));
+        scan_in = 1'b0;
+        wait_until(2 * Period + 10.0);
+        rst_n = 1'b1;
+
+        // Scan load while converting, then the stage-1 patterns
+        for (int p = 0; p < 4; p++) begin
+            wait_until(pattern_start[p] * Period + 1.0);
+            scan_shift(force_word(8'b0000_0001, pattern_pairs[p]));
+            scan_update_at(pattern_start[p] + 16, 10.0, force_word(8'b0000_0001, pattern_pairs[p]));
+        end
+
+        // Clear, then shift X without an update
+        wait_until(phase_x_scan * Period + 1.0);
+        load_force(phase_x_scan + 16, 10.0, '0);
+        wait_until((phase_x_scan + 18) * Period + 1.0);
+        scan_in = 1'bx;
+        repeat (30) begin
+            #17.3 scan_clk = 1'b1;
+            #20.0 scan_clk = 1'b0;
+            #2.7;
+        end
+        scan_in = 1'b0;
+
+        // Forced tag sets, each loaded and cleared at its own offset
+        begin
+            logic [23:0] tag_words [0:3];
+            real tag_offsets [0:3];
+            tag_words[0] = force_word(8'b1000_0000, 16'b11 << 14);
+            tag_words[1] = force_word(8'b0001_0000, 16'b00 << 8);
+            tag_words[2] = force_word(8'b0000_0010, 16'b10 << 2);
+            tag_words[3] = force_word(8'b1111_1111, 16'b1110_0100_1110_0100);
+            tag_offsets[0] = 48.0;   // even-stage window
+            tag_offsets[1] = 50.0;   // after odd latch, before odd capture
+            tag_offsets[2] = 10.0;   // after even latch, before even capture
+            tag_offsets[3] = 10.0;
+            for (int t = 0; t < 4; t++) begin
+                wait_until((tag_start + 64 * t) * Period + 1.0);
+                load_force(tag_start + 64 * t + 16, tag_offsets[t], tag_words[t]);
+                wait_until((tag_start + 64 * t + 32) * Period + 1.0);
+                load_force(tag_start + 64 * t + 48, tag_offsets[t] + 3.1, '0);
+            end
+        end
+
+        // Reset with a force word held, checked as it asserts
+        wait_until(phase_reset * Period + 1.0);
+        load_force(phase_reset + 16, 10.0, force_word(8'b0100_0000, 16'b11 << 12));
+        wait_until(reset_period * Period + 40.3);
+        rst_n = 1'b0;
+        force_model = '0;
+        #1.0;
+        if ({dout, backend, forced, force_en, force_code} !== '0)
+            fail($sformatf("reset during conversion: outputs %b", {dout, backend, forced, force_en, force_code}));
+        wait_until((reset_period + 2) * Period + 5.0);
+        if ({dout, backend, forced, force_en, force_code} !== '0)
+            fail($sformatf("reset held: outputs %b", {dout, backend, forced, force_en, force_code}));
+        rst_n = 1'b1;
+
+        // Stage-1 DAC step read from the backend, as in test mode
+        wait_until(periods * Period + 1.0);
+        for (int j = 0; j < Levels; j++) begin
+            real x;
+            x = -0.5 + (j + 0.37) / Levels;
+            for (int p = 0; p < 4; p++)
+                if (!backend_valid[p][j]) fail($sformatf("level %0d: no backend read for pattern %0d", j, p));
+            if (backend_seen[PatternIllegal][j] != backend_seen[PatternZero][j])
+                fail($sformatf("level %0d: backend %0d with 10, %0d with D 0", j,
+                               backend_seen[PatternIllegal][j], backend_seen[PatternZero][j]));
+            if (x >= 0.0 && backend_seen[PatternZero][j] - backend_seen[PatternPlus][j] != 256)
+                fail($sformatf("level %0d: DAC step %0d for D +1", j,
+                               backend_seen[PatternZero][j] - backend_seen[PatternPlus][j]));
+            if (x <= 0.0 && backend_seen[PatternMinus][j] - backend_seen[PatternZero][j] != 256)
+                fail($sformatf("level %0d: DAC step %0d for D -1", j,
+                               backend_seen[PatternMinus][j] - backend_seen[PatternZero][j]));
+        end
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,87 @@
+Bamvik stage-1 residue settling, worst-case input, stage 2 as load
+* ===========================================================================
+* mdac1_settle.sp  Stage-1 residue error 30 ns into hold
+* ===========================================================================
+.include $ROOT/spice/mdac1_core.spice
+.include $ROOT/spice/mdac.spice
+.include $ROOT/spice/subadc.spice
+
+* ---------------------------------------------------------------------------
+* timing
+* ---------------------------------------------------------------------------
+* A 7.5 MHz full-scale sine makes consecutive residues alternate near
+* +-0.4 V. Its phase puts the first sample after the preamble on a peak,
+* and a pulse on one side lifts the fifth sample to 1.25 times full scale,
+* so that the sixth conversion starts after an over-range one.
+.param period=65.1n
+.param tclock=100n
+.param preamble={tclock + 8*period}
+.param tsample={preamble + period/2 + 0.6n}
+.param conversions=9
+.param tstop={preamble + conversions*period}
+.param amplitude=0.1975
+.param fin=7.5e6
+.param tbump={tsample + 4*period}
+
+* ---------------------------------------------------------------------------
+* bench sources
+* ---------------------------------------------------------------------------
+Vsup   sup   0 PWL(0 0 100n {vdd})
+Rsup   sup   sup1 0.2
+Lsup   sup1  vdd  1n
+Vrp    rp    0 0.8
+Rrp    rp    rp1  5
+Lrp    rp1   vrefp 1n
+Vrn    rn    0 0.4
+Rrn    rn    rn1  5
+Lrn    rn1   vrefn 1n
+Vck    ck    0 PULSE(0 {vdd} {tclock} 200p 200p {period/2-200p} {period})
+Rck    ck    clk  50
+Vip    ip    ipb SIN(0.6 {amplitude} {fin} 0 0 {90 - 360*fin*tsample})
+Vbump  ipb   0 PWL(0 0 {tbump-20n} 0 {tbump-18n} 0.061 {tbump+2n} 0.061 {tbump+4n} 0)
+Rip    ip    vinp 50
+Vin    in    inb SIN(0.6 {-amplitude} {fin} 0 0 {90 - 360*fin*tsample})
+Vbumpn inb   0 PWL(0 0 {tbump-20n} 0 {tbump-18n} -0.061 {tbump+2n} -0.061 {tbump+4n} 0)
+Rin    in    vinn 50
+
+* ---------------------------------------------------------------------------
+* stage 1, its sub-ADC, and stage 2 with its own load
+* ---------------------------------------------------------------------------
+Xclk  clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clock_generator
+Xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi pre preb vdd 0 bias
+Xref  vrefp vrefn t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 reference_ladder
+Xbsp  vinp csp cfp p1 p1b vdd 0 bootstrap_switch
+Xbsn  vinn csn cfn p1 p1b vdd 0 bootstrap_switch
+Xs1   csp cfp csn cfn o1p o1n vrefp vrefn vcmi t3 ib1 pre preb p1 p1b p1e p1eb p2 p2b
++ dp1 dpb1 dn1 dnb1 dz1 dzb1 vdd 0 mdac1_core
+Xa1   vinp vinn t5 t3 p1eb p1 p2 0 0 0 hi1 lo1
++ dp1 dpb1 dn1 dnb1 dz1 dzb1 vdd 0 subadc
+Xs2   o1p o1n o2p o2n vrefp vrefn vcmi t3 ib2 pre preb p2 p2b p2e p1 p1b
++ dp2 dpb2 dn2 dnb2 dz2 dzb2 vdd 0 mdac2
+Xa2   o1p o1n t4 t2 p2eb p2 p1 0 0 0 hi2 lo2
++ dp2 dpb2 dn2 dnb2 dz2 dzb2 vdd 0 subadc
+* stage 3's sampling capacitors, 250 fF a side
+XC3p  o2p 0 cap_cmim w=12.7u l=12.7u
+XC3n  o2n 0 cap_cmim w=12.7u l=12.7u
+Rib   ib3 0 30k
+Rib4  ib4 0 30k
+Rib5  ib5 0 30k
+Rib6  ib6 0 30k
+Rib7  ib7 0 30k
+Rib8  ib8 0 30k
+
+.csparam tstop={tstop}
+.csparam tsample={tsample}
+.csparam period={period}
+.csparam conversions={conversions}
+.csparam supply={vdd}
+.save v(vinp) v(vinn) v(o1p) v(o1n) v(p1e) v(p2) v(hi1) v(lo1) v(vrefp) v(vrefn)
+.control
+tran 20p $&tstop
+echo "first_sample_s = $&tsample"
+echo "read_period_s = $&period"
+echo "conversions = $&conversions"
+echo "supply_v = $&supply"
+wrdata settle.txt v(vinp) v(vinn) v(o1p) v(o1n) v(p1e) v(p2) v(hi1) v(lo1) v(vrefp) v(vrefn)
+.endc
+.end

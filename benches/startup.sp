@@ -1,0 +1,51 @@
+Bamvik start-up from a supply ramp
+* ===========================================================================
+* startup.sp  Bias and OTA common mode after the supply ramp
+* ===========================================================================
+.include $ROOT/spice/mdac1_core.spice
+.include $ROOT/spice/mdac.spice
+.include $ROOT/spice/subadc.spice
+.include $ROOT/spice/flash.spice
+.include $ROOT/spice/adc_core.spice
+
+* The clock runs from the start of the ramp, as a board clock would. The
+* run is long enough that its last four periods stand for the final state.
+.param period=65.1n
+.param ramp=100n
+.param periods=40
+.param tstop={periods*period}
+
+Vsup   sup   0 PWL(0 0 {ramp} {vdd})
+Rsup   sup   sup1 0.2
+Lsup   sup1  vdd  1n
+Vrp    rp    0 0.8
+Rrp    rp    rp1  5
+Lrp    rp1   vrefp 1n
+Vrn    rn    0 0.4
+Rrn    rn    rn1  5
+Lrn    rn1   vrefn 1n
+Vcm    cm    0 0.6
+Rcm    cm    cm1  5
+Lcm    cm1   vcm  1n
+Vck    ck    0 PULSE(0 {vdd} 0 200p 200p {period/2-200p} {period})
+Rck    ck    clk  50
+Rip    cm1   vinp 50
+Rin    cm1   vinn 50
+
+Xadc vinp vinn vrefp vrefn vcm clk 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code_clk vdd 0 adc_core
+
+.csparam tstop={tstop}
+.csparam ramp={ramp}
+.csparam period={period}
+.csparam supply={vdd}
+.save i(Vsup) v(xadc.p1) v(xadc.o1p) v(xadc.o1n) v(xadc.o2p) v(xadc.o2n) v(xadc.o3p) v(xadc.o3n) v(xadc.o4p) v(xadc.o4n) v(xadc.o5p) v(xadc.o5n) v(xadc.o6p) v(xadc.o6n) v(xadc.o7p) v(xadc.o7n) v(xadc.o8p) v(xadc.o8n)
+.control
+tran 50p $&tstop
+echo "ramp_end_s = $&ramp"
+echo "read_period_s = $&period"
+echo "supply_v = $&supply"
+wrdata startup.txt i(Vsup) v(xadc.p1) v(xadc.o1p) v(xadc.o1n) v(xadc.o2p) v(xadc.o2n) v(xadc.o3p) v(xadc.o3n) v(xadc.o4p) v(xadc.o4n) v(xadc.o5p) v(xadc.o5n) v(xadc.o6p) v(xadc.o6n) v(xadc.o7p) v(xadc.o7n) v(xadc.o8p) v(xadc.o8n)
+.endc
+.end

@@ -1,0 +1,156 @@
+# ===========================================================================
+# test_measure.py  Known-answer tests of the measurement code
+# ===========================================================================
+import math
+
+import numpy as np
+import pytest
+
+from bamvik import measure
+
+
+def quantized_sine(count=64, cycles=7, amplitude=500.0, offset=511.5, phase=0.3):
+    n = np.arange(count)
+    return np.round(offset + amplitude * np.sin(2 * math.pi * cycles * n / count + phase))
+
+
+# ---------------------------------------------------------------------------
+# sine fit and code error
+# ---------------------------------------------------------------------------
+def test_fit_recovers_amplitude_and_offset():
+    codes = quantized_sine(amplitude=400.0, offset=520.0)
+    _, amplitude, offset = measure.sine_fit(codes, 7)
+    assert amplitude == pytest.approx(400.0, abs=0.2)
+    assert offset == pytest.approx(520.0, abs=0.2)
+
+
+def test_code_error_of_clean_codes_is_quantization():
+    assert measure.code_error(quantized_sine(), 7) <= 0.55
+
+
+def test_code_error_sees_one_wrong_code_in_either_place():
+    for where in (3, 40):
+        codes = quantized_sine()
+        codes[where] += 6
+        error = measure.code_error(codes, 7)
+        # the fit absorbs a small share of the step
+        assert 5.0 < error < 6.5
+
+
+def test_code_error_rejects_wrong_cycles_and_garbage():
+    with pytest.raises(measure.MeasureError):
+        measure.code_error(quantized_sine(), 40)
+    codes = quantized_sine()
+    codes[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.code_error(codes, 7)
+    with pytest.raises(measure.MeasureError):
+        measure.code_error([], 7)
+
+
+# ---------------------------------------------------------------------------
+# gain slope
+# ---------------------------------------------------------------------------
+def test_gain_slope_reads_80_db_in_either_order():
+    gain = 10 ** (80 / 20)
+    verr = np.array([2.5e-6, -4.0e-6])
+    vout = gain * verr + 1e-4
+    assert measure.to_db(measure.gain_slope(vout, verr)) == pytest.approx(80, abs=0.01)
+    assert measure.to_db(measure.gain_slope(vout[::-1], verr[::-1])) == pytest.approx(80, abs=0.01)
+
+
+def test_gain_slope_catches_a_swapped_sign():
+    verr = np.array([2.5e-6, -4.0e-6])
+    vout = -1e4 * verr
+    with pytest.raises(measure.MeasureError):
+        measure.to_db(measure.gain_slope(vout, verr))
+
+
+def test_gain_slope_rejects_missing_points():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_slope([0.1], [1e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.gain_slope([0.1, 0.2], [1e-6, 1e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.gain_slope([0.1, float("nan")], [1e-6, 2e-6])
+
+
+# ---------------------------------------------------------------------------
+# phase margin
+# ---------------------------------------------------------------------------
+def two_pole_loop(frequency, dc=1e4, pole1=1e4, pole2=200e6):
+    return dc / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(2, 10, 801)
+    margin, crossing = measure.phase_margin(frequency, two_pole_loop(frequency))
+    # analytic: |T| = 1 where f^2 (1 + f^2/p2^2) = (dc p1)^2
+    p2, gbw = 200e6, 1e8
+    f = math.sqrt((-p2**2 + math.sqrt(p2**4 + 4 * gbw**2 * p2**2)) / 2)
+    expected = 180 - math.degrees(math.atan(f / 1e4) + math.atan(f / p2))
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert crossing == pytest.approx(f, rel=0.01)
+
+
+def test_phase_margin_orders_two_loops_either_way():
+    frequency = np.logspace(2, 10, 801)
+    wide = measure.phase_margin(frequency, two_pole_loop(frequency, pole2=400e6))[0]
+    narrow = measure.phase_margin(frequency, two_pole_loop(frequency, pole2=100e6))[0]
+    assert wide > narrow + 10
+    assert min(narrow, wide) == narrow and min(wide, narrow) == narrow
+
+
+def test_phase_margin_rejects_inverted_or_missing_loop():
+    frequency = np.logspace(2, 10, 801)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, -two_pole_loop(frequency))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, two_pole_loop(frequency)[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, 0.5 * np.ones(frequency.size))
+
+
+# ---------------------------------------------------------------------------
+# settling and worst case
+# ---------------------------------------------------------------------------
+def test_settling_error_of_exponential():
+    time = np.linspace(0, 30e-9, 3001)
+    tau = 3e-9
+    value = 0.5 * (1 - np.exp(-time / tau))
+    error = measure.settling_error(time, value, 30e-9, 0.5)
+    assert error == pytest.approx(-0.5 * math.exp(-10), rel=1e-3)
+
+
+def test_settling_error_outside_record_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settling_error([0, 1e-9], [0, 1], 2e-9, 1)
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert measure.worst([0.1, -0.3, 0.2]) == -0.3
+    assert measure.worst([0.2, -0.3, 0.1][::-1]) == -0.3
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# ---------------------------------------------------------------------------
+# Middlebrook double injection
+# ---------------------------------------------------------------------------
+def test_middlebrook_recovers_loop_gain_with_both_impedances_finite():
+    from bamvik import loop
+    frequency = np.logspace(3, 10, 200)
+    s = 2j * math.pi * frequency
+    gain = 1e3 / (1 + s / (2 * math.pi * 1e5))          # driver's open-circuit gain
+    source = 2e3 / (1 + s * 2e3 * 50e-15)               # driver's output impedance
+    load = 1 / (s * 200e-15) + 5e3                       # the loop input's impedance
+    true = gain * load / (source + load)
+    tv = gain + source / load
+    ti = (1 + gain) * load / source
+    assert np.allclose(loop.middlebrook(tv, ti), true, rtol=1e-9)
+
+
+def test_middlebrook_swapped_ratios_give_another_answer():
+    from bamvik import loop
+    tv, ti = 50.0 + 0j, 3.0 + 0j
+    assert not np.isclose(loop.middlebrook(tv, ti), loop.middlebrook(1 / tv, ti))
