@@ -12,40 +12,49 @@ Bamvik converter, 64-conversion sine at one corner
 * ---------------------------------------------------------------------------
 * timing
 * ---------------------------------------------------------------------------
-* The clock starts at the end of the 100 ns supply ramp. 64 conversions of
-* 7 input cycles follow a preamble of 16 periods, which is longer than the
-* measured start-up, and five periods of pipeline latency. Words are read
-* half a period after the clock's rising edge, when dout is steady.
+* Every bench source ramps with the supply over 50 ns, so the run starts
+* from a zero operating point, and the clock starts at the end of the ramp.
+* 64 conversions of 7 input cycles follow a preamble of 12 periods, which is
+* longer than the measured start-up, and five periods of pipeline latency.
+* Words are read half a period after the clock's rising edge, when dout is
+* steady.
 .param period=65.1n
 .param cycles=7
 .param fin={cycles/(64*period)}
-.param tclock=100n
-.param preamble={tclock + 16*period}
+.param ramp=50n
+.param tclock={ramp}
+.param preamble={tclock + 12*period}
 .param first={preamble + 5*period + period/2}
 .param tstop={first + 64*period}
 .param amplitude=0.199
 
+* KLU and trapezoidal steps at a 1e-3 tolerance take about half the time of
+* the default solver and Gear steps at 1e-4 on this 2,200-device circuit.
+.option method=trap reltol=1e-3 klu
+
 * ---------------------------------------------------------------------------
 * bench sources
 * ---------------------------------------------------------------------------
-Vsup   sup   0 PWL(0 0 100n {vdd})
+Vsup   sup   0 PWL(0 0 {ramp} {vdd})
 Rsup   sup   sup1 0.2
 Lsup   sup1  vdd  1n
-Vlog   vddl  0 {vdd}
-Vrp    rp    0 0.8
+Vlog   vddl  0 PWL(0 0 {ramp} {vdd})
+Vrp    rp    0 PWL(0 0 {ramp} 0.8)
 Rrp    rp    rp1  5
 Lrp    rp1   vrefp 1n
-Vrn    rn    0 0.4
+Vrn    rn    0 PWL(0 0 {ramp} 0.4)
 Rrn    rn    rn1  5
 Lrn    rn1   vrefn 1n
-Vcm    cm    0 0.6
+Vcm    cm    0 PWL(0 0 {ramp} 0.6)
 Rcm    cm    cm1  5
 Lcm    cm1   vcm  1n
 Vck    ck    0 PULSE(0 {vdd} {tclock} 200p 200p {period/2-200p} {period})
 Rck    ck    clk  50
-Vip    ip    0 SIN(0.6 {amplitude} {fin} 0 0 20)
+* each input side is the common-mode ramp plus its half of the sine
+Vic    ic    0 PWL(0 0 {ramp} 0.6)
+Vip    ip    ic SIN(0 {amplitude} {fin})
 Rip    ip    vinp 50
-Vin    in    0 SIN(0.6 {-amplitude} {fin} 0 0 20)
+Vin    in    ic SIN(0 {-amplitude} {fin})
 Rin    in    vinn 50
 Vrst   rst_n 0 PWL(0 0 {preamble/2} 0 {preamble/2+1n} {vdd})
 Vscan  scan  0 0
@@ -69,7 +78,7 @@ Xlogic code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 .save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 forced
 .save i(Vsup) i(Vrp) i(Vrn) i(Vcm)
 .control
-tran 50p $&tstop
+tran 0.5n $&tstop
 meas tran isup avg i(Vsup) from=$&preamble to=$&tstop
 meas tran irp avg i(Vrp) from=$&preamble to=$&tstop
 meas tran irn avg i(Vrn) from=$&preamble to=$&tstop

@@ -2,7 +2,7 @@ ota1_gain: stage-1 OTA DC gain in the MDAC during hold
 * ----------------------------------------------------------------------------
 * ota1_gain.sp  Stage-1 OTA gain from two small-residue holds
 * ----------------------------------------------------------------------------
-.include ../spice/mdac1_core.spice
+.include $ROOT/spice/mdac1_core.spice
 
 .param period=65.1n high=31.7n edge=0.2n
 .param tp1=1n tp2=33.3n

@@ -39,6 +39,8 @@ module bamvik_logic (
     // -----------------------------------------------------------------------
 
     // Scan word, shifted in MSB first: {force_en[7:0], force_code[15:0]}
+    // These registers take rst_n without the synchroniser, so scan_clk and
+    // scan_update must be low while rst_n rises.
     logic [23:0] scan_shift;
     logic [23:0] force_word;
 
@@ -65,6 +67,9 @@ module bamvik_logic (
     // delayed (8 - k) / 2 falling edges, which puts every stage of one sample
     // in front of the output register at the falling edge that takes the
     // flash code of that sample.
+    // force_en crosses from the scan_update domain unsynchronised. It is
+    // static while a tester converts, and a word taken next to an update can
+    // be tagged differently from the force its sub-ADC latched.
     logic [1:0] digit        [1:8];
     logic       stage_forced [1:8];
 

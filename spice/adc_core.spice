@@ -53,7 +53,7 @@ Xa8   o7p o7n t4 t2 p2eb p2 p1 force_en7 force_code15 force_code14 code15 code14
 + dp8 dpb8 dn8 dnb8 dz8 dzb8 vdd vss subadc
 
 * flash on the stage-8 residue, which holds in p1
-Xfl   o8p o8n t3 t3 t6 t2 p1eb code16 code17 code18 vdd vss flash
+Xfl   o8p o8n t3 t3 t5 t1 p1eb code16 code17 code18 vdd vss flash
 
 * on-chip decoupling
 XCd1  vdd vss cap_cmim w=30u l=30u

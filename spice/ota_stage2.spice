@@ -34,10 +34,17 @@ XMB6  ncp    ibias  vss    vss sg13_lv_nmos w=1.67u l=0.5u  ng=1 as=0.568p ad=0.
 XMB11 vcp    vcn    ncp    vss sg13_lv_nmos w=1.67u l=0.2u  ng=1 as=0.568p ad=0.568p ps=4.02u pd=4.02u
 
 * CMFB reference level
-* Own branch, so that refreshing the CMFB capacitors leaves vbp quiet
-XMB7  ncm    ibias  vss    vss sg13_lv_nmos w=1.67u l=0.5u  ng=1 as=0.568p ad=0.568p ps=4.02u pd=4.02u
-XMB12 vcmref vcn    ncm    vss sg13_lv_nmos w=1.67u l=0.2u  ng=1 as=0.568p ad=0.568p ps=4.02u pd=4.02u
-XMB8  vcmref vcmref vdd    vdd sg13_lv_pmos w=5u    l=0.35u ng=1 as=1.7p   ad=1.7p   ps=10.7u pd=10.7u
+* Replica of one output branch at 1/6 scale (15 uA), its PMOS drains
+* cascoded to the upp level. A plain diode here ran at 0.45 V source-drain
+* against 0.17 V on the real sources, so vcmfb had to settle 18 mV below
+* vcmref (28 mV slow, 38 mV cold), and the output common mode moved with it.
+XMB7  ncm    ibias  vss    vss sg13_lv_nmos w=5u    l=0.5u  ng=3 as=1.19p  ad=1.19p  ps=8.35u pd=8.35u
+XMB12 vcmref vcn    ncm    vss sg13_lv_nmos w=5u    l=0.2u  ng=3 as=1.19p  ad=1.19p  ps=8.35u pd=8.35u
+* Cascode at the density of XMB5, so that pcm sits at yref
+XMB13 vcmref vcp    pcm    vdd sg13_lv_pmos w=7.5u  l=0.2u  ng=3 as=1.74p  ad=1.74p  ps=12.1u pd=12.1u
+* Copies of XMPFP and XMPCP
+XMB15 pcm    vbp    vdd    vdd sg13_lv_pmos w=10u   l=0.35u ng=2 as=2.65p  ad=2.65p  ps=16.1u pd=16.1u
+XMB8  pcm    vcmref vdd    vdd sg13_lv_pmos w=5u    l=0.35u ng=1 as=1.7p   ad=1.7p   ps=10.7u pd=10.7u
 
 * ----------------------------------------------------------------------------
 * Main amplifier
@@ -74,6 +81,14 @@ XBNP  xref   foldp  gnp    vbp  vcp vcn vdd vss booster_n
 XBNN  xref   foldn  gnn    vbp  vcp vcn vdd vss booster_n
 XBPP  yref   upp    gpp    ibias vcp vcn vdd vss booster_p
 XBPN  yref   upn    gpn    ibias vcp vcn vdd vss booster_p
+
+* Booster compensation
+* Sets each booster loop's crossing near 150 MHz with 60 deg or more, above
+* the main loop's closed-loop bandwidth
+XCBNP gnp    vss    cap_cmim w=5u l=5u
+XCBNN gnn    vss    cap_cmim w=5u l=5u
+XCBPP gpp    vdd    cap_cmim w=7u l=7u
+XCBPN gpn    vdd    cap_cmim w=7u l=7u
 
 * Wire loads
 XW1   tail   vss    cparasitic c=5f
@@ -140,4 +155,5 @@ XW17  rop    vss    cparasitic c=1f
 XW18  ron    vss    cparasitic c=1f
 XW19  rcp    vss    cparasitic c=1f
 XW20  rcn    vss    cparasitic c=1f
+XW21  pcm    vss    cparasitic c=1f
 .ends ota_stage2

@@ -60,13 +60,15 @@ def stimulus(steps, supply):
         inp += [(start, inp[-1][1]), (start + 1e-9, 0.6 + vin / 2)]
         inn += [(start, inn[-1][1]), (start + 1e-9, 0.6 - vin / 2)]
 
-        # shift the force word and update it before stage 1 samples again
+        # shift the force word while stage 1 holds the previous sample
         for bit, value in enumerate(scan_word(step)):
             at = start + bit * SCAN_BIT
             data += [(at, data[-1][1]), (at + EDGE, value * supply)]
             clock += [(at + SCAN_BIT / 2, 0), (at + SCAN_BIT / 2 + EDGE, supply),
                       (at + SCAN_BIT - EDGE, supply), (at + SCAN_BIT, 0)]
-        at = start + 24 * SCAN_BIT + 0.5e-9
+        # The update comes early in stage 1's sampling phase, where its latch takes
+        # it and the logic tags the same sample.
+        at = TCLOCK + sample * PERIOD + 2e-9
         update += [(at, 0), (at + EDGE, supply), (at + 1e-9, supply), (at + 1e-9 + EDGE, 0)]
     return [pwl(points) for points in (clock, data, update, inp, inn)]
 

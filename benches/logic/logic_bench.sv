@@ -24,9 +24,9 @@ module logic_bench;
     localparam int  Levels       = 32;     // stage-1 force levels a pattern
 
     // Stage-1 force patterns, in the order they are run
-    localparam int PatternZero  = 0;       // 01
-    localparam int PatternPlus  = 1;       // 11
-    localparam int PatternMinus = 2;       // 00
+    localparam int PatternZero    = 0;     // 01
+    localparam int PatternPlus    = 1;     // 11
+    localparam int PatternMinus   = 2;     // 00
     localparam int PatternIllegal = 3;     // 10
 
     // -----------------------------------------------------------------------
@@ -127,6 +127,7 @@ module logic_bench;
     // -----------------------------------------------------------------------
 
     function automatic void add_sample(input real x, input bit checked);
+        if (samples == MaxSamples) $fatal(1, "sample plan longer than %0d", MaxSamples);
         sample_x[samples]       = x;
         sample_illegal[samples] = 0;
         sample_flash[samples]   = -1;
@@ -176,8 +177,7 @@ module logic_bench;
             analog_forced[n] |= 1 << (k - 1);
         end else if (latched[16+k-1] !== 1'b0) begin
             pair = 2'bxx;
-            failures++;
-            $display("FAIL sample %0d: force_en of stage %0d unknown at its decision", n, k);
+            fail($sformatf("sample %0d: force_en of stage %0d unknown at its decision", n, k));
         end else if (sample_illegal[n] & (1 << (k - 1))) begin
             pair = 2'b10;
         end else begin
@@ -333,9 +333,10 @@ module logic_bench;
     // Sequence
     // -----------------------------------------------------------------------
 
-    int phase_scan_load, phase_patterns, phase_x_scan, phase_tag, phase_reset;
     int pattern_start [0:3];
+    int phase_x_scan;
     int tag_start;
+    int phase_reset;
     int reset_period;
 
     initial begin
@@ -400,7 +401,6 @@ module logic_bench;
         // Scan load while converting, then stage 1 forced to each pattern.
         // Each block shifts during its first 16 samples and updates in p1
         // of its 16th, so stage 1 latches and the logic tags the same word.
-        phase_scan_load = samples;
         add_fillers(16, 7);
         for (int p = 0; p < 4; p++) begin
             pattern_start[p] = samples;
@@ -511,6 +511,19 @@ module logic_bench;
             if (x <= 0.0 && backend_seen[PatternMinus][j] - backend_seen[PatternZero][j] != 256)
                 fail($sformatf("level %0d: DAC step %0d for D -1", j,
                                backend_seen[PatternMinus][j] - backend_seen[PatternZero][j]));
+        end
+
+        // Coverage of the tag
+        begin
+            int tagged_words, boundary_words;
+            tagged_words = 0;
+            boundary_words = 0;
+            for (int n = 0; n < samples; n++) begin
+                if (expected_forced[n]) tagged_words++;
+                if (expected_forced[n] != (analog_forced[n] != 0)) boundary_words++;
+            end
+            $display("forced words %0d, of which %0d tagged or untagged against their sub-ADC force at an update",
+                     tagged_words, boundary_words);
         end
 
         $display("failures = %0d", failures);
