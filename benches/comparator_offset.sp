@@ -34,11 +34,9 @@ xladder vrefp vrefn t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 reference_ladder
 * Clocks
 * ---------------------------------------------------------------------------
 * clk stands for p1eb of an odd stage: it rises 31.7 ns into each period
-* (50 %), as cks (p1) is about to fall, and ckh (p2) rises 0.9 ns later.
+* (50 %), as p1 is about to fall, and ckh (p2) rises 0.9 ns later.
 vclk    clkx    0       pulse(0 {vdd} 31.6n 0.2n 0.2n 33.3n {period})
 rclk    clkx    clk     50
-vcks    cksx    0       pulse(0 {vdd} 0     0.2n 0.2n 31.7n {period})
-rcks    cksx    cks     50
 vckh    ckhx    0       pulse(0 {vdd} 32.5n 0.2n 0.2n 31.7n {period})
 rckh    ckhx    ckh     50
 
@@ -103,9 +101,9 @@ rsfn    sfnx    sfn     50
 * ---------------------------------------------------------------------------
 * Devices under test
 * ---------------------------------------------------------------------------
-xsub1   s1p s1n t5 t3 clk cks ckh zero zero zero h1 l1
+xsub1   s1p s1n t5 t3 clk ckh zero zero zero h1 l1
 +       dp1 dpb1 dn1 dnb1 dz1 dzb1 vdd 0 subadc
-xsub2   s2p s2n t4 t2 clk cks ckh zero zero zero h2 l2
+xsub2   s2p s2n t4 t2 clk ckh zero zero zero h2 l2
 +       dp2 dpb2 dn2 dnb2 dz2 dzb2 vdd 0 subadc
 xflash  sfp sfn t3 t3 t5 t1 clk f0 f1 f2 vdd 0 flash
 

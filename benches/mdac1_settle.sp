@@ -14,8 +14,9 @@ Bamvik stage-1 residue settling, worst-case input, stage 2 as load
 * and a pulse on one side lifts the fifth sample to 1.25 times full scale,
 * so that the sixth conversion starts after an over-range one.
 .param period=65.1n
-.param tclock=100n
-.param preamble={tclock + 8*period}
+.param ramp=20n
+.param tclock={ramp}
+.param preamble={tclock + 5*period}
 .param tsample={preamble + period/2 + 0.6n}
 .param conversions=9
 .param tstop={preamble + conversions*period}
@@ -23,25 +24,31 @@ Bamvik stage-1 residue settling, worst-case input, stage 2 as load
 .param fin=7.5e6
 .param tbump={tsample + 4*period}
 
+* KLU and trapezoidal steps halve the run time; the tolerance stays at 1e-4
+* because the error read is a fraction of a millivolt.
+.option method=trap reltol=1e-4 klu
+
 * ---------------------------------------------------------------------------
 * bench sources
 * ---------------------------------------------------------------------------
-Vsup   sup   0 PWL(0 0 100n {vdd})
+Vsup   sup   0 PWL(0 0 {ramp} {vdd})
 Rsup   sup   sup1 0.2
 Lsup   sup1  vdd  1n
-Vrp    rp    0 0.8
+Vrp    rp    0 PWL(0 0 {ramp} 0.8)
 Rrp    rp    rp1  5
 Lrp    rp1   vrefp 1n
-Vrn    rn    0 0.4
+Vrn    rn    0 PWL(0 0 {ramp} 0.4)
 Rrn    rn    rn1  5
 Lrn    rn1   vrefn 1n
 Vck    ck    0 PULSE(0 {vdd} {tclock} 200p 200p {period/2-200p} {period})
 Rck    ck    clk  50
-Vip    ip    ipb SIN(0.6 {amplitude} {fin} 0 0 {90 - 360*fin*tsample})
-Vbump  ipb   0 PWL(0 0 {tbump-20n} 0 {tbump-18n} 0.061 {tbump+2n} 0.061 {tbump+4n} 0)
+* each input side is the common-mode ramp, its half of the sine and the pulse
+Vic    ic    0 PWL(0 0 {ramp} 0.6)
+Vip    ip    ipb SIN(0 {amplitude} {fin} 0 0 {90 - 360*fin*tsample})
+Vbump  ipb   ic PWL(0 0 {tbump-20n} 0 {tbump-18n} 0.061 {tbump+2n} 0.061 {tbump+4n} 0)
 Rip    ip    vinp 50
-Vin    in    inb SIN(0.6 {-amplitude} {fin} 0 0 {90 - 360*fin*tsample})
-Vbumpn inb   0 PWL(0 0 {tbump-20n} 0 {tbump-18n} -0.061 {tbump+2n} -0.061 {tbump+4n} 0)
+Vin    in    inb SIN(0 {-amplitude} {fin} 0 0 {90 - 360*fin*tsample})
+Vbumpn inb   ic PWL(0 0 {tbump-20n} 0 {tbump-18n} -0.061 {tbump+2n} -0.061 {tbump+4n} 0)
 Rin    in    vinn 50
 
 * ---------------------------------------------------------------------------
@@ -54,11 +61,11 @@ Xbsp  vinp csp cfp p1 p1b vdd 0 bootstrap_switch
 Xbsn  vinn csn cfn p1 p1b vdd 0 bootstrap_switch
 Xs1   csp cfp csn cfn o1p o1n vrefp vrefn vcmi t3 ib1 pre preb p1 p1b p1e p1eb p2 p2b
 + dp1 dpb1 dn1 dnb1 dz1 dzb1 vdd 0 mdac1_core
-Xa1   vinp vinn t5 t3 p1eb p1 p2 0 0 0 hi1 lo1
+Xa1   vinp vinn t5 t3 p1eb p2 0 0 0 hi1 lo1
 + dp1 dpb1 dn1 dnb1 dz1 dzb1 vdd 0 subadc
 Xs2   o1p o1n o2p o2n vrefp vrefn vcmi t3 ib2 pre preb p2 p2b p2e p1 p1b
 + dp2 dpb2 dn2 dnb2 dz2 dzb2 vdd 0 mdac2
-Xa2   o1p o1n t4 t2 p2eb p2 p1 0 0 0 hi2 lo2
+Xa2   o1p o1n t4 t2 p2eb p1 0 0 0 hi2 lo2
 + dp2 dpb2 dn2 dnb2 dz2 dzb2 vdd 0 subadc
 * stage 3's sampling capacitors, 250 fF a side
 XC3p  o2p 0 cap_cmim w=12.7u l=12.7u
@@ -77,7 +84,7 @@ Rib8  ib8 0 30k
 .csparam supply={vdd}
 .save v(vinp) v(vinn) v(o1p) v(o1n) v(p1e) v(p2) v(hi1) v(lo1) v(vrefp) v(vrefn)
 .control
-tran 20p $&tstop
+tran 0.2n $&tstop
 echo "first_sample_s = $&tsample"
 echo "read_period_s = $&period"
 echo "conversions = $&conversions"

@@ -35,7 +35,7 @@ module bamvik_logic (
     assign reset_n = reset_sync[1];
 
     // -----------------------------------------------------------------------
-    // Scan and force registers
+    // Scan registers
     // -----------------------------------------------------------------------
 
     // Scan word, shifted in MSB first: {force_en[7:0], force_code[15:0]}
@@ -54,9 +54,6 @@ module bamvik_logic (
         else        force_word <= scan_shift;
     end
 
-    assign force_en   = force_word[23:16];
-    assign force_code = force_word[15:0];
-
     // -----------------------------------------------------------------------
     // Stage capture and alignment
     // -----------------------------------------------------------------------
@@ -67,9 +64,16 @@ module bamvik_logic (
     // delayed (8 - k) / 2 falling edges, which puts every stage of one sample
     // in front of the output register at the falling edge that takes the
     // flash code of that sample.
-    // force_en crosses from the scan_update domain unsynchronised. It is
-    // static while a tester converts, and a word taken next to an update can
-    // be tagged differently from the force its sub-ADC latched.
+    //
+    // The same edge starts the stage's sampling phase, so it also loads the
+    // stage's force bits {force_en, hi, lo} from the scan word. They then
+    // hold through the decision and the hold, and the code taken at the next
+    // such edge is tagged with the force_en it was decided under. That code
+    // is still read before the new bits pass the sub-ADC mux, a hold path
+    // through the analog block.
+    // force_word crosses from the scan_update domain unsynchronised. An
+    // update within setup of a stage's edge can load that stage's bits
+    // partly old and partly new, but they are held and tagged as loaded.
     logic [1:0] digit        [1:8];
     logic       stage_forced [1:8];
 
@@ -78,18 +82,32 @@ module bamvik_logic (
 
         logic [2:0] captured;
         logic [2:0] aligned;
+        logic [2:0] held;
 
-        if (k % 2 == 1) begin : odd_capture
+        if (k % 2 == 1) begin : odd_edge
             always_ff @(negedge clk or negedge reset_n) begin
-                if (!reset_n) captured <= '0;
-                else captured <= {force_en[k-1], code[2*k-1] & code[2*k-2], code[2*k-1] ^ code[2*k-2]};
+                if (!reset_n) begin
+                    captured <= '0;
+                    held     <= '0;
+                end else begin
+                    captured <= {held[2], code[2*k-1] & code[2*k-2], code[2*k-1] ^ code[2*k-2]};
+                    held     <= {force_word[16+k-1], force_word[2*k-1 -: 2]};
+                end
             end
-        end else begin : even_capture
+        end else begin : even_edge
             always_ff @(posedge clk or negedge reset_n) begin
-                if (!reset_n) captured <= '0;
-                else captured <= {force_en[k-1], code[2*k-1] & code[2*k-2], code[2*k-1] ^ code[2*k-2]};
+                if (!reset_n) begin
+                    captured <= '0;
+                    held     <= '0;
+                end else begin
+                    captured <= {held[2], code[2*k-1] & code[2*k-2], code[2*k-1] ^ code[2*k-2]};
+                    held     <= {force_word[16+k-1], force_word[2*k-1 -: 2]};
+                end
             end
         end
+
+        assign force_en[k-1]          = held[2];
+        assign force_code[2*k-1 -: 2] = held[1:0];
 
         if (Depth == 0) begin : direct
             assign aligned = captured;

@@ -1,23 +1,19 @@
 * ---------------------------------------------------------------------------
 * subadc.spice  Stage sub-ADC with decode and test-mode force
 * ---------------------------------------------------------------------------
-.subckt subadc vip vin thp thn clk cks ckh force_en force_hi force_lo hi lo
+.subckt subadc vip vin thp thn clk ckh force_en force_hi force_lo hi lo
 + dp dpb dn dnb dz dzb vdd vss
 
 * comparators at +Vref/4 and -Vref/4
 xhi    vip vin thp thn clk rhi rhib vdd vss comparator
 xlo    vip vin thn thp clk rlo rlob vdd vss comparator
 
-* force bits
-* The latches are transparent while cks is high, so a scan load never
-* changes a decision during the hold phase.
-xfen   fen   force_en cks vdd vss sg13g2_dlhq_1
-xfhi   fhi   force_hi cks vdd vss sg13g2_dlhq_1
-xflo   flo   force_lo cks vdd vss sg13g2_dlhq_1
-
 * stage code
-xmhi   chi   rhi fhi fen vdd vss sg13g2_mux2_1
-xmlo   clo   rlo flo fen vdd vss sg13g2_mux2_1
+* The force bits select the mux without a latch. The logic registers them
+* at the start of this stage's sampling phase, so they hold through its
+* decision and its hold.
+xmhi   chi   rhi force_hi force_en vdd vss sg13g2_mux2_1
+xmlo   clo   rlo force_lo force_en vdd vss sg13g2_mux2_1
 xohi   hi    chi vdd vss sg13g2_buf_1
 xolo   lo    clo vdd vss sg13g2_buf_1
 
@@ -48,9 +44,6 @@ xdzb   dzb   gz  vdd vss sg13g2_inv_4
 * wire load
 xwhi   chi   vss cparasitic c=3f
 xwlo   clo   vss cparasitic c=3f
-xwfen  fen   vss cparasitic c=2f
-xwfhi  fhi   vss cparasitic c=2f
-xwflo  flo   vss cparasitic c=2f
 xwno   none  vss cparasitic c=2f
 xwdi   diff  vss cparasitic c=2f
 xwgp   gpb   vss cparasitic c=2f

@@ -36,7 +36,7 @@ def stage_deck(dut, ota, load, detector, state, supply):
     if detector == "flash":
         text += "Xdet op on t3 t3 t5 t1 lo f0 f1 f2 vdd 0 flash\n"
     else:
-        text += ("Xdet op on t4 t2 lo lo lo lo lo lo h l a b c d e f vdd 0 subadc\n")
+        text += ("Xdet op on t4 t2 lo lo lo lo lo h l a b c d e f vdd 0 subadc\n")
     probes = loops.probes("xdut", "xota", ota)
     if state == "hold":
         probes["diff"] = loops.differential("xdut", "op", "on")

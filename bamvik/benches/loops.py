@@ -4,9 +4,11 @@
 # The stage under test and its next stage are copied from the product
 # netlists with probes added: zero-volt series sources and zero-amp current
 # sources at each break point. Switches sit static in hold (or sampling).
-# Keepers (1 Gohm paths, and an ideal copy of the switched-capacitor CMFB's
-# DC level) give the floating capacitor nodes an operating point; they act
-# below a few kHz, far under every loop's crossover.
+# Keepers (10 to 100 Mohm paths, and an ideal copy of the switched-capacitor
+# CMFB's DC level) give the floating capacitor nodes an operating point; they
+# act below about 100 kHz, far under every loop's crossover. They are kept
+# low enough that junction leakage of a few nA moves no node by more than
+# tens of mV.
 import numpy as np
 
 from bamvik import measure, spicerun
@@ -14,8 +16,8 @@ from bamvik.loop import (add_lines, middlebrook, rename_subckt, replace_model, r
                          subckt)
 from bamvik.spicerun import ROOT
 
-KEEP = "1e9"
-KEEP_CM = "1e8"
+KEEP = "1e8"
+KEEP_CM = "1e7"
 
 # OTA internals the probes need: CMFB node, its DC reference, the devices it
 # controls, and each booster's output with the cascode that it drives
@@ -46,7 +48,7 @@ def probed_ota(name, tag):
     extra = [f"Vzc probe_cmg {info['cmfb']} DC 0 AC 0",
              f"Izc 0 {info['cmfb']} AC 0",
              f"Ekc probe_cmk 0 VOL='(v(voutp)+v(voutn))/2 - v(vocm) + v({info['ref']})'",
-             f"Rkc probe_cmk {info['cmfb']} {KEEP}"]
+             f"Rkc probe_cmk {info['cmfb']} {KEEP_CM}"]
     for kind, (node, cascode) in info["boosters"].items():
         lines = replace_node(lines, cascode, node, f"probe_{kind}")
         extra += [f"Vz{kind} probe_{kind} {node} DC 0 AC 0", f"Iz{kind} 0 {node} AC 0"]

@@ -66,9 +66,9 @@ def stimulus(steps, supply):
             data += [(at, data[-1][1]), (at + EDGE, value * supply)]
             clock += [(at + SCAN_BIT / 2, 0), (at + SCAN_BIT / 2 + EDGE, supply),
                       (at + SCAN_BIT - EDGE, supply), (at + SCAN_BIT, 0)]
-        # The update comes early in stage 1's sampling phase, where its latch takes
-        # it and the logic tags the same sample.
-        at = TCLOCK + sample * PERIOD + 2e-9
+        # The update lands before the clock edge where stage 1's force register
+        # loads for this sample.
+        at = TCLOCK + sample * PERIOD - 4e-9
         update += [(at, 0), (at + EDGE, supply), (at + 1e-9, supply), (at + 1e-9 + EDGE, 0)]
     return [pwl(points) for points in (clock, data, update, inp, inn)]
 

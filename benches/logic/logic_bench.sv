@@ -12,16 +12,18 @@ module logic_bench;
     localparam real Period       = 65.1;
     localparam real ClockRise    = 32.5;
     localparam real ClockFall    = 64.4;
-    localparam real OddBlank     = 31.0;   // odd stages and flash go unknown
-    localparam real OddLatch     = 31.6;   // p1e falls, force bits held
-    localparam real OddDecide    = 33.0;   // odd stages and flash valid
+    localparam real OddBlank     = 31.0;   // odd comparators and flash go unknown
+    localparam real OddSample    = 31.6;   // p1e falls
+    localparam real OddDecide    = 33.0;   // odd comparators and flash valid
     localparam real EvenBlank    = 63.5;
-    localparam real EvenLatch    = 64.1;   // p2e falls
+    localparam real EvenSample   = 64.1;   // p2e falls
     localparam real EvenDecide   = 65.5;
+    localparam real ForcePath    = 0.5;    // force outputs to the sub-ADC mux
     localparam real CheckTime    = 20.0;
     localparam int  Latency      = 5;      // sample n is checked in period n + 5
     localparam int  MaxSamples   = 8192;
     localparam int  Levels       = 32;     // stage-1 force levels a pattern
+    localparam int  SweepSteps   = 74;     // update times swept over one period
 
     // Stage-1 force patterns, in the order they are run
     localparam int PatternZero    = 0;     // 01
@@ -35,7 +37,7 @@ module logic_bench;
 
     logic        clk = 1'b0;
     logic        rst_n;
-    logic [18:0] code = 'x;
+    wire  [18:0] code;
     logic        scan_clk = 1'b0;
     logic        scan_in = 1'b0;
     logic        scan_update = 1'b0;
@@ -62,7 +64,7 @@ module logic_bench;
     logic [1:0] stage_code [0:MaxSamples-1][1:8];
     logic [2:0] flash_code [0:MaxSamples-1];
     int  analog_forced   [0:MaxSamples-1];  // stages whose decision was forced
-    bit  expected_forced [0:MaxSamples-1];
+    int  tagged_stages   [0:MaxSamples-1];  // stages whose force_en was set at capture
 
     int  backend_seen    [0:3][0:Levels-1];
     bit  backend_valid   [0:3][0:Levels-1];
@@ -71,7 +73,10 @@ module logic_bench;
     int  periods = 0;
     int  failures = 0;
     int  edge_points = 0;
-    logic [23:0] force_model = '0;
+    int  holds_watched = 0;
+    int  hold_changes = 0;
+    logic [23:0] force_model = '0;          // scan_update register
+    logic [23:0] stage_force_model = '0;    // force outputs, loaded per stage
 
     // -----------------------------------------------------------------------
     // Reference arithmetic
@@ -167,25 +172,46 @@ module logic_bench;
     // Pipeline model
     // -----------------------------------------------------------------------
 
-    // Decision of stage k for sample n, from the force bits it latched
-    task automatic decide_stage(input int k, input int n, input logic [23:0] latched);
-        logic [1:0] pair;
+    // The sub-ADC has no force latch: its mux passes the logic's force
+    // outputs, after ForcePath, in place of the comparator output latches.
+    logic [2:0]  flash_bits = 'x;
+    logic [15:0] comparator_bits = 'x;
+    logic [23:0] force_seen = 'x;
+    wire  [15:0] stage_bits;
+
+    assign code = {flash_bits, stage_bits};
+
+    always @(force_en, force_code) force_seen <= #ForcePath {force_en, force_code};
+
+    for (genvar k = 1; k <= 8; k++) begin : subadc
+        assign stage_bits[2*k-1 -: 2] = force_seen[16+k-1] ? force_seen[2*k-1 -: 2] : comparator_bits[2*k-1 -: 2];
+    end
+
+    // Decision of stage k for sample n, with the force bits at its mux when
+    // it samples
+    logic [1:0] hold_pair [1:8];
+    bit         holding   [1:8];
+
+    task automatic decide_stage(input int k, input int n, input logic [23:0] seen);
+        logic [1:0] pair, comparator;
         if (n < 0 || n >= samples) return;
         if (k == 1) residue[n] = sample_x[n];
-        if (latched[16+k-1] === 1'b1) begin
-            pair = latched[2*k-1 -: 2];
+        comparator = sample_illegal[n] & (1 << (k - 1)) ? 2'b10 : ideal_pair(residue[n]);
+        if (seen[16+k-1] === 1'b1) begin
+            pair = seen[2*k-1 -: 2];
             analog_forced[n] |= 1 << (k - 1);
-        end else if (latched[16+k-1] !== 1'b0) begin
+        end else if (seen[16+k-1] !== 1'b0) begin
             pair = 2'bxx;
             fail($sformatf("sample %0d: force_en of stage %0d unknown at its decision", n, k));
-        end else if (sample_illegal[n] & (1 << (k - 1))) begin
-            pair = 2'b10;
         end else begin
-            pair = ideal_pair(residue[n]);
+            pair = comparator;
         end
         stage_code[n][k] = pair;
-        code[2*k-1 -: 2] = pair;
+        comparator_bits[2*k-1 -: 2] = comparator;
         residue[n] = 2.0 * residue[n] - decision_value(pair);
+        hold_pair[k] = pair;
+        holding[k] = 1'b1;
+        holds_watched++;
     endtask
 
     task automatic decide_flash(input int n);
@@ -193,31 +219,43 @@ module logic_bench;
         if (n < 0 || n >= samples) return;
         bits = sample_flash[n] >= 0 ? 3'(sample_flash[n]) : ideal_flash(residue[n]);
         flash_code[n] = bits;
-        code[18:16] = bits;
+        flash_bits = bits;
     endtask
 
-    // Each stage holds its code one period from its decision. The bench
-    // blanks the code to X for 2 ns around every decision, so a capture on
-    // the wrong clock edge reads X.
+    // Each comparator pair holds its decision one period. The bench blanks
+    // it to X for 2 ns around every decision, so a capture on the wrong clock
+    // edge reads X.
     initial begin
-        logic [23:0] odd_latched, even_latched;
+        logic [23:0] odd_seen, even_seen;
         wait (periods > 0);
         for (int m = 0; m < periods; m++) begin
             wait_until(m * Period + OddBlank);
-            for (int k = 1; k <= 7; k += 2) code[2*k-1 -: 2] = 2'bxx;
-            code[18:16] = 3'bxxx;
-            wait_until(m * Period + OddLatch);
-            odd_latched = {force_en, force_code};
+            for (int k = 1; k <= 7; k += 2) comparator_bits[2*k-1 -: 2] = 2'bxx;
+            flash_bits = 3'bxxx;
+            wait_until(m * Period + OddSample);
+            odd_seen = force_seen;
             wait_until(m * Period + OddDecide);
-            for (int k = 1; k <= 7; k += 2) decide_stage(k, m - (k - 1) / 2, odd_latched);
+            for (int k = 1; k <= 7; k += 2) decide_stage(k, m - (k - 1) / 2, odd_seen);
             decide_flash(m - 4);
 
             wait_until(m * Period + EvenBlank);
-            for (int k = 2; k <= 8; k += 2) code[2*k-1 -: 2] = 2'bxx;
-            wait_until(m * Period + EvenLatch);
-            even_latched = {force_en, force_code};
+            for (int k = 2; k <= 8; k += 2) comparator_bits[2*k-1 -: 2] = 2'bxx;
+            wait_until(m * Period + EvenSample);
+            even_seen = force_seen;
             wait_until(m * Period + EvenDecide);
-            for (int k = 2; k <= 8; k += 2) decide_stage(k, m - (k - 2) / 2, even_latched);
+            for (int k = 2; k <= 8; k += 2) decide_stage(k, m - (k - 2) / 2, even_seen);
+        end
+    end
+
+    // A stage's code must not move from its decision until the logic takes
+    // it at the end of the hold.
+    always @(stage_bits) begin
+        for (int k = 1; k <= 8; k++) begin
+            if (holding[k] && stage_bits[2*k-1 -: 2] !== hold_pair[k]) begin
+                hold_changes++;
+                fail($sformatf("stage %0d: code %b inside its hold, decided %b at %0.3f ns",
+                               k, stage_bits[2*k-1 -: 2], hold_pair[k], $realtime));
+            end
         end
     end
 
@@ -226,18 +264,31 @@ module logic_bench;
     // -----------------------------------------------------------------------
 
     // A word is tagged when force_en of any stage was set at the edge that
-    // took that stage's code.
+    // took that stage's code. The same edge then loads that stage's force
+    // outputs and ends its hold.
     task automatic tag_capture(input int k, input int n);
-        if (n >= 0 && n < samples && force_model[16+k-1]) expected_forced[n] = 1'b1;
+        if (n >= 0 && n < samples && stage_force_model[16+k-1]) tagged_stages[n] |= 1 << (k - 1);
+    endtask
+
+    task automatic load_stage_model(input int k);
+        stage_force_model[16+k-1]     = force_model[16+k-1];
+        stage_force_model[2*k-1 -: 2] = force_model[2*k-1 -: 2];
+        holding[k] = 1'b0;
     endtask
 
     always @(negedge clk) begin
-        for (int k = 1; k <= 7; k += 2) tag_capture(k, fall_count - (k - 1) / 2);
+        for (int k = 1; k <= 7; k += 2) begin
+            tag_capture(k, fall_count - (k - 1) / 2);
+            load_stage_model(k);
+        end
         fall_count++;
     end
 
     always @(posedge clk) begin
-        for (int k = 2; k <= 8; k += 2) tag_capture(k, rise_count - k / 2);
+        for (int k = 2; k <= 8; k += 2) begin
+            tag_capture(k, rise_count - k / 2);
+            load_stage_model(k);
+        end
         rise_count++;
     end
 
@@ -251,8 +302,8 @@ module logic_bench;
     endtask
 
     task automatic check_force_outputs(input string where);
-        if ({force_en, force_code} !== force_model)
-            fail($sformatf("%s: force_en %b force_code %b, expected %b", where, force_en, force_code, force_model));
+        if ({force_en, force_code} !== stage_force_model)
+            fail($sformatf("%s: force_en %b force_code %b, expected %b", where, force_en, force_code, stage_force_model));
     endtask
 
     task automatic check_sample(input int n);
@@ -278,8 +329,11 @@ module logic_bench;
             fail($sformatf("%s: dout %b, expected %0d", where, dout, dout_expected));
         if (backend !== 9'(backend_expected))
             fail($sformatf("%s: backend %b, expected %0d", where, backend, backend_expected));
-        if (forced !== expected_forced[n])
-            fail($sformatf("%s: forced %b, expected %b", where, forced, expected_forced[n]));
+        if (tagged_stages[n] != analog_forced[n])
+            fail($sformatf("%s: stages %b tagged, %b forced at their decisions", where,
+                           8'(tagged_stages[n]), 8'(analog_forced[n])));
+        if (forced !== (tagged_stages[n] != 0))
+            fail($sformatf("%s: forced %b, expected %b", where, forced, tagged_stages[n] != 0));
         check_force_outputs(where);
 
         if (sample_level[n] >= 0) begin
@@ -329,6 +383,14 @@ module logic_bench;
         scan_update_at(m, offset, word);
     endtask
 
+    // Whole nanoseconds over the period, then both sides of every sampling
+    // instant and clk edge, kept off the edges themselves
+    function automatic real sweep_offset(input int step);
+        real fine [0:8];
+        fine = '{31.55, 31.65, 32.45, 32.55, 64.05, 64.15, 64.35, 64.45, 65.05};
+        return step < 65 ? 0.3 + step : fine[step - 65];
+    endfunction
+
     // -----------------------------------------------------------------------
     // Sequence
     // -----------------------------------------------------------------------
@@ -336,6 +398,7 @@ module logic_bench;
     int pattern_start [0:3];
     int phase_x_scan;
     int tag_start;
+    int sweep_start;
     int phase_reset;
     int reset_period;
 
@@ -399,8 +462,8 @@ module logic_bench;
         end
 
         // Scan load while converting, then stage 1 forced to each pattern.
-        // Each block shifts during its first 16 samples and updates in p1
-        // of its 16th, so stage 1 latches and the logic tags the same word.
+        // Each block shifts during its first 15 samples and updates in p1 of
+        // the 16th, so stage 1 loads the word as the first level samples.
         add_fillers(16, 7);
         for (int p = 0; p < 4; p++) begin
             pattern_start[p] = samples;
@@ -421,6 +484,10 @@ module logic_bench;
         // stage at once; each set then cleared
         tag_start = samples;
         add_fillers(8 * 32, 17);
+
+        // Update time swept over one period, one update a 16-sample block
+        sweep_start = samples;
+        add_fillers(16 * (SweepSteps + 1), 71);
 
         // Reset in the middle of a conversion; the samples it cuts are
         // not checked
@@ -446,7 +513,7 @@ module logic_bench;
         for (int p = 0; p < 4; p++) begin
             wait_until(pattern_start[p] * Period + 1.0);
             scan_shift(force_word(8'b0000_0001, pattern_pairs[p]));
-            scan_update_at(pattern_start[p] + 16, 10.0, force_word(8'b0000_0001, pattern_pairs[p]));
+            scan_update_at(pattern_start[p] + 15, 10.0, force_word(8'b0000_0001, pattern_pairs[p]));
         end
 
         // Clear, then shift X without an update
@@ -469,9 +536,9 @@ module logic_bench;
             tag_words[1] = force_word(8'b0001_0000, 16'b00 << 8);
             tag_words[2] = force_word(8'b0000_0010, 16'b10 << 2);
             tag_words[3] = force_word(8'b1111_1111, 16'b1110_0100_1110_0100);
-            tag_offsets[0] = 48.0;   // even-stage window
-            tag_offsets[1] = 50.0;   // after odd latch, before odd capture
-            tag_offsets[2] = 10.0;   // after even latch, before even capture
+            tag_offsets[0] = 48.0;   // p2, after the even load
+            tag_offsets[1] = 50.0;   // p2, before the odd load
+            tag_offsets[2] = 10.0;   // p1, after the odd load
             tag_offsets[3] = 10.0;
             for (int t = 0; t < 4; t++) begin
                 wait_until((tag_start + 64 * t) * Period + 1.0);
@@ -481,12 +548,30 @@ module logic_bench;
             end
         end
 
-        // Reset with a force word held, checked as it asserts
+        // Force word cycled from none to every stage, to every stage with
+        // other pairs, and back to none
+        begin
+            logic [23:0] sweep_words [0:2];
+            sweep_words[0] = force_word(8'b1111_1111, 16'b1001_0011_1001_0011);
+            sweep_words[1] = force_word(8'b1111_1111, 16'b0110_1100_0110_1100);
+            sweep_words[2] = '0;
+            for (int step = 0; step < SweepSteps; step++) begin
+                wait_until((sweep_start + 16 * step) * Period + 1.0);
+                load_force(sweep_start + 16 * step + 15, sweep_offset(step), sweep_words[step % 3]);
+            end
+            wait_until((sweep_start + 16 * SweepSteps) * Period + 1.0);
+            load_force(sweep_start + 16 * SweepSteps + 15, 10.0, '0);
+        end
+
+        // Reset with a force word held, checked as it asserts. The holds in
+        // flight are dropped with their samples.
         wait_until(phase_reset * Period + 1.0);
         load_force(phase_reset + 16, 10.0, force_word(8'b0100_0000, 16'b11 << 12));
         wait_until(reset_period * Period + 40.3);
         rst_n = 1'b0;
         force_model = '0;
+        stage_force_model = '0;
+        for (int k = 1; k <= 8; k++) holding[k] = 1'b0;
         #1.0;
         if ({dout, backend, forced, force_en, force_code} !== '0)
             fail($sformatf("reset during conversion: outputs %b", {dout, backend, forced, force_en, force_code}));
@@ -513,17 +598,14 @@ module logic_bench;
                                backend_seen[PatternMinus][j] - backend_seen[PatternZero][j]));
         end
 
-        // Coverage of the tag
+        // Coverage of the tag and the holds
         begin
-            int tagged_words, boundary_words;
+            int tagged_words;
             tagged_words = 0;
-            boundary_words = 0;
-            for (int n = 0; n < samples; n++) begin
-                if (expected_forced[n]) tagged_words++;
-                if (expected_forced[n] != (analog_forced[n] != 0)) boundary_words++;
-            end
-            $display("forced words %0d, of which %0d tagged or untagged against their sub-ADC force at an update",
-                     tagged_words, boundary_words);
+            for (int n = 0; n < samples; n++) if (tagged_stages[n] != 0) tagged_words++;
+            $display("forced words %0d", tagged_words);
+            $display("update times swept %0d, holds watched %0d, code changes inside a hold %0d",
+                     SweepSteps, holds_watched, hold_changes);
         end
 
         $display("failures = %0d", failures);

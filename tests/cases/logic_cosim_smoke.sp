@@ -35,7 +35,8 @@ vcode17 code17 0 pwl(0 0 617.9n 0 618.0n {vdd})
 vcode18 code18 0 0
 
 * Scan word force_en[0] = 1, stage 1 pair 11, shifted MSB first from 400 ns,
-* updated in p1 of period 11
+* updated in p1 of period 10. Stage 1 loads it at the falling clk edge of
+* period 10, so force_en0 shows from period 11 and the tag from period 16.
 vscan_in scan_in 0 pwl(0 0 470n 0 470.1n {vdd} 480n {vdd} 480.1n 0 620n 0 620.1n {vdd})
 vscan_clk scan_clk 0 pwl(0 0
 + 405n 0 405.1n {vdd} 410n {vdd} 410.1n 0 415n 0 415.1n {vdd} 420n {vdd} 420.1n 0 425n 0 425.1n {vdd} 430n {vdd} 430.1n 0
@@ -47,7 +48,7 @@ vscan_clk scan_clk 0 pwl(0 0
 + 585n 0 585.1n {vdd} 590n {vdd} 590.1n 0 595n 0 595.1n {vdd} 600n {vdd} 600.1n 0 605n 0 605.1n {vdd} 610n {vdd} 610.1n 0
 + 615n 0 615.1n {vdd} 620n {vdd} 620.1n 0 625n 0 625.1n {vdd} 630n {vdd} 630.1n 0 635n 0 635.1n {vdd} 640n {vdd} 640.1n 0
 + )
-vscan_upd scan_update 0 pwl(0 0 726.1n 0 726.2n {vdd} 731.1n {vdd} 731.2n 0)
+vscan_upd scan_update 0 pwl(0 0 661.0n 0 661.1n {vdd} 666.0n {vdd} 666.1n 0)
 
 xlogic
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14

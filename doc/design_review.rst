@@ -1,0 +1,179 @@
+==========================
+Bamvik design review table
+==========================
+
+The plan was reviewed before any circuit was drawn, and a second reading of
+the plan followed. This table keeps each finding with its failing case, its
+severity, the fix or the reason for none, and the bench or test that covers
+it with its result now. Results name their run and come from the schematic
+unless stated otherwise.
+
+1. Findings of the first review
+===============================
+
+The findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 18 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - R0
+     - Seven stages and a 2-bit flash resolve 9 bits, so codes step by two.
+     - serious
+     - Eight 1.5-bit stages and a 2-bit flash; stage 8 is a floor stage.
+     - logic_bench (every ideal stage-code set for codes 0 to 1023, over-range
+       inputs); converter_sine reaches codes 0 and 1023.
+     - logic_bench: 0 failures in 2,503 samples (Icarus). converter_sine: RESULT_SINE
+   * - R1
+     - Open OTA outputs in sampling rail, so the next hold starts from a 1.3 V
+       step and slews too long.
+     - serious
+     - A transmission gate shorts the OTA outputs while the MDAC samples.
+     - mdac1_settle: alternating full-scale residues, one 1.25 times
+       full-scale conversion followed by the opposite full scale, stage 2 as
+       load.
+     - RESULT_SETTLE
+   * - R2
+     - Mid-rail switches are nearly off at 1.08 V and -40 C.
+     - serious
+     - Transmission gates with 0.5 um NMOS, bootstrapped input switch, DAC
+       switches at the rails only.
+     - switch_sweep (make switch-sweep, outside CI) at the cold corner.
+     - Worst over 0.3 to 0.8 V: stage-1 Cf gate and D = 0 short 954 ohm, output
+       short 1.9 kohm (at 0.65 V); floor-stage gates 11.3 kohm (at 0.60 V);
+       floor NMOS DAC switch 8.5 kohm; bootstrapped switch 80 to 120 ohm.
+   * - R3
+     - A constant-gm bias loses current cold, and with it slew rate.
+     - serious
+     - Output branches budgeted at 180 uA typical.
+     - mdac1_settle at the cold corner.
+     - RESULT_COLD
+   * - R4
+     - The switched-capacitor CMFB takes about 18 periods to converge from
+       empty capacitors.
+     - serious
+     - The bias block's start-up detector holds every CMFB capacitor at its
+       preset level until the bias has settled (pre, preb).
+     - startup from a supply ramp; converter benches start from a ramp.
+     - RESULT_STARTUP
+   * - R5
+     - One test-mode reading is quantized to the whole limit, and a scan load
+       can change a decision inside a hold.
+     - serious
+     - Force bits held constant through each stage's hold; pattern 10 decodes
+       as D = 0; forced words tagged; the DAC step averaged over eight levels.
+     - logic_bench (pattern 10, X on scan_in, scan load while converting);
+       test_mode on transistors; a model bench with a planted step error.
+     - logic_bench: 0 failures. test_mode: RESULT_TEST. The model bench is not
+       run yet: needs the model.
+   * - R6
+     - Stage 8 drives only the flash, so its loop is lightly loaded.
+     - serious
+     - A dummy load equal to a floor stage's sampling capacitors on stage 8.
+     - backend_loop prints every stage's margin.
+     - Stage 8 differential loop 82.3 deg at the typical corner; other
+       corners RESULT_BACKEND.
+   * - R7
+     - The gain row divides zero by zero at the output common mode.
+     - minor
+     - The bench takes the slope between two small-residue holds.
+     - tests/test_gain_method.py runs the gain bench on an ideal 80 dB
+       amplifier.
+     - 79.8 dB read (within 0.5 dB). ota1_gain 82.5 dB typical, 76.5 dB slow,
+       79.2 dB cold.
+   * - R8
+     - The flash has no redundancy behind it.
+     - minor
+     - 0.15 LSB of DNL kept for the flash.
+     - model_linearity with each flash threshold from mismatch samples.
+     - Not run yet: needs the model. comparator_offset shows the flash
+       thresholds 14 to 26 mV outward at +-Vref/2 from input kickback.
+   * - R9
+     - The CPU plan does not fit its time.
+     - serious
+     - A core-minute table; five periods of the assembled converter timed
+       before the sine bench was written.
+     - Timed runs recorded in the design notes; .ci/run within 120 minutes.
+     - RESULT_CPU
+   * - R10
+     - A loop sized for the settling row leaves the gain 0.15 % short at 30 ns,
+       against the 0.05 % agreement row.
+     - serious
+     - Settle to 0.02 %: beta times GBW of at least 52 MHz at the slow and
+       cold corners.
+     - model_agreement; mdac1_settle prints its error as a share of the step.
+     - model_agreement not run yet: needs the model. mdac1_settle share:
+       RESULT_SHARE
+   * - R11
+     - D = 0 made from halves of Cs sets each transition by half a capacitor.
+     - serious
+     - D = 0 shorts the two Cs bottom plates.
+     - model_linearity prints each stage-1 and stage-2 step error.
+     - Built in mdac1_core and mdac. Not run yet: needs the model.
+   * - R12
+     - The OTA budget cannot give the slew current.
+     - minor
+     - 760, 390 and 700 uA budgets.
+     - power row; mdac1_settle at the cold corner.
+     - RESULT_POWER
+
+2. Cases of the second reading
+==============================
+
+A second reading of the plan, with no simulation behind it, raised four more
+cases. Each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 16 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - S1
+     - Thresholds centred on 0.60 V while the stage outputs sit at 0.55 V: a
+       dynamic latch does not cancel the 50 mV common-mode difference, so the
+       flash trips up to 0.5 LSB late.
+     - serious
+     - Stages 2 to 8 use the taps at 0.60 and 0.50 V, the flash 0.65 and
+       0.45 V (and 0.55 V for zero), stage 1 0.65 and 0.55 V around its 0.6 V
+       input common mode. comparator_offset drives each comparator at its own
+       input common mode.
+     - comparator_offset, 10 samples.
+     - Fixed. Worst error 32.2 mV at the typical corner (10 samples),
+       13.7, 14.2 and 25.7 mV at slow, cold and fast without mismatch.
+   * - S2
+     - The DNL row never sees the Cs/Cf ratio error of the drawn core: 1 fF of
+       routing on each Cf gives 0.51 LSB of DNL with every row met.
+     - serious
+     - Stage-1 gain and DAC step are to be measured on the extracted
+       mdac1_core at each corner and used in model_linearity.
+     - model_linearity on the extracted core.
+     - Not built yet: needs the layout and the model (listed in
+       signoff/pending).
+   * - S3
+     - The common-mode loop is checked only in hold, but in sampling its load
+       is a third as large and its margin smaller.
+     - serious
+     - Every common-mode loop is measured in hold and in sampling, and the
+       smaller margin is the figure.
+     - mdac1_loop and backend_loop (double injection, both states).
+     - Handled. Typical corner: stage 1 107 deg in hold, 79 deg in
+       sampling; stages 2 to 8 at least 72 deg in sampling.
+   * - S4
+     - The linearity model does not re-simulate stages 4 to 8 at the corner
+       judged, although the floor OTAs move with the corner.
+     - serious
+     - Each model_linearity run simulates a floor stage with its real next
+       stage, and stage 8 with the flash, at the same corner.
+     - model_linearity.
+     - Not built yet: needs the model (listed in signoff/pending).
