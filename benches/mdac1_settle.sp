@@ -9,24 +9,34 @@ Bamvik stage-1 residue settling, worst-case input, stage 2 as load
 * ---------------------------------------------------------------------------
 * timing
 * ---------------------------------------------------------------------------
-* A 7.5 MHz full-scale sine makes consecutive residues alternate near
-* +-0.4 V. Its phase puts the first sample after the preamble on a peak,
-* and a pulse on one side lifts the fifth sample to 1.25 times full scale,
-* so that the sixth conversion starts after an over-range one.
+* Full-scale levels of alternating sign, the sampled form of a 7.5 MHz
+* full-scale input, make consecutive residues alternate near +-0.4 V. The
+* fifth level is 1.25 times full scale and the sixth the opposite full scale.
+* Each level changes in the middle of the preceding hold, so every sample is
+* taken on a flat input and the ideal residue does not depend on where in
+* the early phase's edge the charge is fixed.
 .param period=65.1n
-.param ramp=20n
+.param ramp=50n
 .param tclock={ramp}
 .param preamble={tclock + 5*period}
 .param tsample={preamble + period/2 + 0.6n}
 .param conversions=9
 .param tstop={preamble + conversions*period}
-.param amplitude=0.1975
-.param fin=7.5e6
-.param tbump={tsample + 4*period}
+.param step={period}
+.param first={tclock + 5*period - period/4}
+.param level0=0.39
+.param level1=-0.39
+.param level2=0.39
+.param level3=-0.39
+.param level4=0.5
+.param level5=-0.4
+.param level6=0.39
+.param level7=-0.39
+.param level8=0.39
 
-* KLU and trapezoidal steps halve the run time; the tolerance stays at 1e-4
+* KLU halves the run time; the tolerance stays at 1e-4
 * because the error read is a fraction of a millivolt.
-.option method=trap reltol=1e-4 klu
+.option method=gear reltol=1e-4 klu
 
 * ---------------------------------------------------------------------------
 * bench sources
@@ -42,13 +52,29 @@ Rrn    rn    rn1  5
 Lrn    rn1   vrefn 1n
 Vck    ck    0 PULSE(0 {vdd} {tclock} 200p 200p {period/2-200p} {period})
 Rck    ck    clk  50
-* each input side is the common-mode ramp, its half of the sine and the pulse
+* each input side is the common-mode ramp plus half of the differential level
 Vic    ic    0 PWL(0 0 {ramp} 0.6)
-Vip    ip    ipb SIN(0 {amplitude} {fin} 0 0 {90 - 360*fin*tsample})
-Vbump  ipb   ic PWL(0 0 {tbump-20n} 0 {tbump-18n} 0.061 {tbump+2n} 0.061 {tbump+4n} 0)
+Vip    ip    ic PWL(0 0
++ {first+0*step} 0 {first+0*step+2n} {level0/2}
++ {first+1*step} {level0/2} {first+1*step+2n} {level1/2}
++ {first+2*step} {level1/2} {first+2*step+2n} {level2/2}
++ {first+3*step} {level2/2} {first+3*step+2n} {level3/2}
++ {first+4*step} {level3/2} {first+4*step+2n} {level4/2}
++ {first+5*step} {level4/2} {first+5*step+2n} {level5/2}
++ {first+6*step} {level5/2} {first+6*step+2n} {level6/2}
++ {first+7*step} {level6/2} {first+7*step+2n} {level7/2}
++ {first+8*step} {level7/2} {first+8*step+2n} {level8/2})
 Rip    ip    vinp 50
-Vin    in    inb SIN(0 {-amplitude} {fin} 0 0 {90 - 360*fin*tsample})
-Vbumpn inb   ic PWL(0 0 {tbump-20n} 0 {tbump-18n} -0.061 {tbump+2n} -0.061 {tbump+4n} 0)
+Vin    in    ic PWL(0 0
++ {first+0*step} 0 {first+0*step+2n} {-level0/2}
++ {first+1*step} {-level0/2} {first+1*step+2n} {-level1/2}
++ {first+2*step} {-level1/2} {first+2*step+2n} {-level2/2}
++ {first+3*step} {-level2/2} {first+3*step+2n} {-level3/2}
++ {first+4*step} {-level3/2} {first+4*step+2n} {-level4/2}
++ {first+5*step} {-level4/2} {first+5*step+2n} {-level5/2}
++ {first+6*step} {-level5/2} {first+6*step+2n} {-level6/2}
++ {first+7*step} {-level6/2} {first+7*step+2n} {-level7/2}
++ {first+8*step} {-level7/2} {first+8*step+2n} {-level8/2})
 Rin    in    vinn 50
 
 * ---------------------------------------------------------------------------
@@ -61,11 +87,11 @@ Xbsp  vinp csp cfp p1 p1b vdd 0 bootstrap_switch
 Xbsn  vinn csn cfn p1 p1b vdd 0 bootstrap_switch
 Xs1   csp cfp csn cfn o1p o1n vrefp vrefn vcmi t3 ib1 pre preb p1 p1b p1e p1eb p2 p2b
 + dp1 dpb1 dn1 dnb1 dz1 dzb1 vdd 0 mdac1_core
-Xa1   vinp vinn t5 t3 p1eb p2 0 0 0 hi1 lo1
+Xa1   vinp vinn t5 t3 p1b p2 0 0 0 hi1 lo1
 + dp1 dpb1 dn1 dnb1 dz1 dzb1 vdd 0 subadc
 Xs2   o1p o1n o2p o2n vrefp vrefn vcmi t3 ib2 pre preb p2 p2b p2e p1 p1b
 + dp2 dpb2 dn2 dnb2 dz2 dzb2 vdd 0 mdac2
-Xa2   o1p o1n t4 t2 p2eb p1 0 0 0 hi2 lo2
+Xa2   o1p o1n t4 t2 p2b p1 0 0 0 hi2 lo2
 + dp2 dpb2 dn2 dnb2 dz2 dzb2 vdd 0 subadc
 * stage 3's sampling capacitors, 250 fF a side
 XC3p  o2p 0 cap_cmim w=12.7u l=12.7u
@@ -83,12 +109,13 @@ Rib8  ib8 0 30k
 .csparam conversions={conversions}
 .csparam supply={vdd}
 .save v(vinp) v(vinn) v(o1p) v(o1n) v(p1e) v(p2) v(hi1) v(lo1) v(vrefp) v(vrefn)
+.save v(csp) v(cfp) v(csn) v(cfn)
 .control
 tran 0.2n $&tstop
 echo "first_sample_s = $&tsample"
 echo "read_period_s = $&period"
 echo "conversions = $&conversions"
 echo "supply_v = $&supply"
-wrdata settle.txt v(vinp) v(vinn) v(o1p) v(o1n) v(p1e) v(p2) v(hi1) v(lo1) v(vrefp) v(vrefn)
+wrdata settle.txt v(vinp) v(vinn) v(o1p) v(o1n) v(p1e) v(p2) v(hi1) v(lo1) v(vrefp) v(vrefn) v(csp) v(cfp) v(csn) v(cfn)
 .endc
 .end

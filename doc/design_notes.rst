@@ -83,3 +83,35 @@ current density the gain bench reads 82.5 dB typical, 76.5 dB slow and
 A scratch MDAC bench with vocm and vcmi straight from ideal sources stopped
 with 'timestep too small' where the refresh switches closed. Every bench
 source now sits behind a resistance, as the real ones do.
+
+3.2 Comparator kickback inside the stage-1 sample
+-------------------------------------------------
+The first mdac1_settle run at the typical corner read an error of 11.7 LSB,
+5 % of every residue. The sub-ADC comparators were clocked by p1eb, which
+comes one gate ahead of p1e, so they fired while the summing nodes were
+still closed: their kickback put a 14 mV differential dip on the 50 ohm input
+at the sampling instant, and the bench also read the input inside that dip.
+Every sub-ADC and the flash now decide on the complement of the main phase
+(p1b or p2b), about 0.45 ns after the early phase has opened the summing
+nodes, when the sampled charge no longer depends on the input. The bench
+reads the input where p1e falls through 0.7 of the supply, where the NMOS
+summing switches open.
+
+4. Simulation time
+==================
+
+4.1 The assembled converter
+---------------------------
+Before the sine bench was written, the assembled converter (2,220 MOSFETs,
+1,424 of them in the eight sub-ADCs) was timed at the cold corner over a
+20 ns supply ramp and two to six clock periods. With Gear steps at
+reltol = 1e-4 and the default sparse solver it reached 43 ns in 6 minutes.
+The same run with KLU took 356 s for two periods (22,261 iterations), with
+trapezoidal steps 289 s (17,412), and trapezoidal steps with KLU at
+reltol = 1e-3 took 366 s for six periods (18,706 iterations, 5,747 time
+points): about 3,000 iterations and 55 s a period at 15 to 20 ms an
+iteration, four runs sharing the machine. A larger maximum step or trtol
+changed nothing, so the time points follow the circuit's events. The
+converter benches therefore run KLU with trapezoidal steps at 1e-3, and the
+force latches of the sub-ADCs (432 MOSFETs) moved into the logic, which
+registers each stage's force bits where its sampling phase starts.

@@ -148,8 +148,11 @@ def main():
     print(f"dac_step_plus_lsb = {step_plus:.3f}")
     print(f"dac_step_minus_lsb = {step_minus:.3f}")
     print(f"dac_step_ideal_lsb = {IDEAL_STEP}")
-    # Compared with the ideal step until the model gives its own.
-    print(f"dac_step_error_lsb = {max(abs(step_plus - IDEAL_STEP), abs(step_minus - IDEAL_STEP)):.3f}")
+    # The row compares with the model's step. Until the model exists the step
+    # is printed against the ideal one under its own name, and the row stays
+    # unmeasured.
+    worst = max(abs(step_plus - IDEAL_STEP), abs(step_minus - IDEAL_STEP))
+    print(f"dac_step_vs_ideal_lsb = {worst:.3f}")
 
 
 if __name__ == "__main__":

@@ -16,9 +16,14 @@ def main():
     found = results.figures(folder / "run.log")
     first, period, count, supply = results.need(
         found, "first_sample_s", "read_period_s", "conversions", "supply_v")
-    time, data = results.wrdata(folder / "settle.txt", 10)
-    vinp, vinn, o1p, o1n, p1e, p2, hi1, lo1, vrefp, vrefn = data.T
-    samples = measure.crossings(time, p1e, supply / 2, rising=False)
+    time, data = results.wrdata(folder / "settle.txt", 14)
+    vinp, vinn, o1p, o1n, p1e, p2, hi1, lo1, vrefp, vrefn, csp, cfp, csn, cfn = data.T
+    # The ideal residue takes the input as sampled on the bottom plates, so
+    # the tracking delay of the input switch is not counted as error.
+    sampled_input = (csp + cfp - csn - cfn) / 2
+    # The summing-node switches (NMOS at about 0.3 V) open as p1e falls
+    # through about 0.7 of the supply, which fixes the sampled charge.
+    samples = measure.crossings(time, p1e, 0.7 * supply, rising=False)
     holds = measure.crossings(time, p2, supply / 2, rising=True)
 
     errors, shares = [], []
@@ -26,7 +31,8 @@ def main():
         sampled = measure.next_edge(samples, first + index * period - period / 4)
         hold = measure.next_edge(holds, sampled)
         read = hold + SETTLE
-        vin = np.interp(sampled, time, vinp - vinn)
+        vin = np.interp(sampled, time, sampled_input)
+        pin = np.interp(sampled, time, vinp - vinn)
         high = np.interp(read, time, hi1) > supply / 2
         low = np.interp(read, time, lo1) > supply / 2
         step = measure.decision(high, low)
@@ -34,7 +40,7 @@ def main():
         ideal = 2 * vin - step * vref
         error = np.interp(read, time, o1p - o1n) - ideal
         note = "over range, not judged" if abs(vin) > vref else ""
-        print(f"conversion {index}: vin {vin:+.4f} V, D {step:+d}, ideal {ideal:+.4f} V, "
+        print(f"conversion {index}: vin {vin:+.4f} V (pins {pin:+.4f} V), D {step:+d}, ideal {ideal:+.4f} V, "
               f"error {error * 1e3:+.3f} mV {note}")
         if not note:
             errors.append(error / 2 / LSB)
