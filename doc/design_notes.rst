@@ -56,8 +56,9 @@ and 0.30 ns ahead (scratch bench with 1.5 pF on p1 and p2).
 ---------------------------------------
 The beta multiplier was sized for I = n Ut ln(4) / R with n = 1.3 and gave
 20 uA instead of 10 uA, because the kit's devices at this current density
-have a slope factor near 2. Rs is now 9 kohm: 10 uA typical, pre released
-0.38 us after the start of the supply ramp (0.39 us cold, 0.30 us fast).
+have a slope factor near 2. Rs is now 9 kohm: 10 uA typical. With 0.5 pF on
+the start-up detector, pre falls 0.26 us after the start of a 0.2 us supply
+ramp (0.28 us cold, 0.22 us fast).
 
 2.3 Backend OTA gain
 --------------------
@@ -74,6 +75,47 @@ With the booster cascodes at 0.2 um the boosters gave only 42 to 45 dB and
 the stage-1 gain read 79 dB typical and 73.6 dB slow. At 0.5 um and the same
 current density the gain bench reads 82.5 dB typical, 76.5 dB slow and
 79.2 dB cold.
+
+2.5 Booster loop margins
+------------------------
+The loop benches found the booster_p loops of stage 1 at 23 deg and of
+stage 2 at 10 deg (typical corner). A pole at the booster's folding nodes,
+a wide mirror drain under a 0.5 um cascode at 5 uA, and a second one at the
+mirror gate added 66 deg of lag at 200 MHz. A capacitor alone gave 56 deg at
+100 fF. The mirror is now 5 um and its cascodes 0.2 um, with about 41 fF
+(stage 1) or 79 fF (stage 2) from each PMOS-cascode gate to vdd, and stage 2
+also has 41 fF from each NMOS-cascode gate to vss. Every booster loop now has
+at least 61.5 deg at every corner, and the stage-1 gain rose to 82.8 dB
+typical, 77.8 dB slow, 80.4 dB cold and 87.9 dB fast.
+
+2.6 Stage-1 output common mode
+------------------------------
+The stage-1 output sat 50 mV under vocm in sampling, because the CMFB
+reference diode ran at 0.45 V across the PMOS while the real sources run at
+0.17 V and delivered 10 % less. A replica of one output branch at a twelfth
+of its size now sets the reference: the offset is +0.5 mV typical, -10 mV
+slow, -17 mV cold and +8 mV fast. About 23 mV more remains in hold, where
+the summing-node common mode falls and moves the tail current; the CMFB
+devices' gate capacitance (1.7 times the main capacitor) multiplies it. This
+part is open.
+
+2.7 Backend common mode
+-----------------------
+The backend OTAs' outputs settle 40 to 60 mV above vocm at the end of the
+hold in the assembled converter (start-up bench, typical corner). The CMFB
+drives the whole folding sinks, whose gate capacitance is about 15 times
+the main CMFB capacitors, so the refresh capacitors move it slowly and the
+preset level dominates. A replica reference like stage 1's moved the offset
+to -40 mV in the stage-3 bench and was not kept. Driving a quarter of the
+sinks from the CMFB is the next step. This is open.
+
+2.8 Flash thresholds under kickback
+-----------------------------------
+Input kickback of the comparators shifts the flash thresholds outward by 14
+to 26 mV at +-Vref/2 (comparator_offset). Doubling the tap decoupling did not
+change it, so the taps are not the cause. A dummy device on each input gate
+driven by the clock would cancel the channel charge. This is open; the row
+limit is 50 mV.
 
 3. Benches
 ==========
@@ -96,6 +138,48 @@ Every sub-ADC and the flash now decide on the complement of the main phase
 nodes, when the sampled charge no longer depends on the input. The bench
 reads the input where p1e falls through 0.7 of the supply, where the NMOS
 summing switches open.
+
+3.3 Settling read against a moving input
+----------------------------------------
+With a 7.5 MHz sine as input the settling bench still read 1.7 LSB after
+the fix of 3.2, growing from sample to sample with the slope of the input
+at the sampling instant. Where on the early phase's edge the charge is fixed
+cannot be read to better than about 0.1 ns, and at full-scale slope that is
+several tenths of a millivolt. The bench now applies full-scale levels of
+alternating sign that change in the middle of the preceding hold, so each
+sample is taken on a flat input, and the ideal residue takes the input from
+the bottom plates. It reads 0.25 LSB (0.10 % of the step) at the typical
+corner.
+
+3.4 Comparator threshold bench
+------------------------------
+A ramp with 0.5 mV steps across each threshold needed about 400 clocks a
+sample. A successive-approximation search, halving the step each clock from
+32 mV to 0.25 mV, finds each threshold in 24 clocks: about 1 minute a
+sample at the typical corner.
+
+3.5 Icarus ports wider than 32 bits
+-----------------------------------
+ngspice's Icarus interface for d_cosim hangs on any port wider than 32 bits,
+so the cosimulation wrapper splits its 44-bit output into ports of 12 and
+32 bits, which d_cosim lists in the same order as one vector.
+
+3.6 Operating points of capacitor-only nets
+-------------------------------------------
+The switch sweep's DC points failed direct and gmin convergence and fell
+back to an 8 minute transient operating point, because summing nodes and
+CMFB nets reach only capacitors and gates. The deck sets rshunt = 1 Gohm,
+which changes no figure and takes the DC part to 7 s. The loop benches give
+such nets keepers instead. With 0.1 to 1 Gohm keepers, about 0.7 nA of
+junction leakage on the CMFB net moved the stage-1 output common mode of the
+loop benches by 70 to 90 mV, so the keepers on the summing and CMFB nets are
+now 10 Mohm.
+
+3.7 Supply-ramp convergence
+---------------------------
+Two runs of the settling bench stopped with 'timestep too small' at the
+supply inductor 15 ns after a 20 ns ramp. A 50 ns ramp, as in the converter
+benches, runs through.
 
 4. Simulation time
 ==================

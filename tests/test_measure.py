@@ -154,3 +154,80 @@ def test_middlebrook_swapped_ratios_give_another_answer():
     from bamvik import loop
     tv, ti = 50.0 + 0j, 3.0 + 0j
     assert not np.isclose(loop.middlebrook(tv, ti), loop.middlebrook(1 / tv, ti))
+
+
+# ---------------------------------------------------------------------------
+# words, edges and decisions
+# ---------------------------------------------------------------------------
+def bit_waves(codes, period=1.0, supply=1.2):
+    time = np.arange(len(codes) * 10 + 1) * period / 10
+    slot = np.minimum((time / period).astype(int), len(codes) - 1)
+    bits = np.array([[(codes[s] >> b) & 1 for b in range(10)] for s in slot], dtype=float)
+    return time, bits * supply
+
+
+def test_read_words_weighs_lsb_first():
+    from bamvik import words
+    codes = [1, 512, 1023, 300]
+    time, bits = bit_waves(codes)
+    read = words.read_words(time, bits, 0.5, 1.0, len(codes), 1.2)
+    assert read.tolist() == codes
+
+
+def test_read_words_rejects_mid_level_and_short_record():
+    from bamvik import words
+    time, bits = bit_waves([5, 6])
+    bits[:, 3] = 0.6
+    with pytest.raises(measure.MeasureError):
+        words.read_words(time, bits, 0.5, 1.0, 2, 1.2)
+    time, bits = bit_waves([5, 6])
+    with pytest.raises(measure.MeasureError):
+        words.read_words(time, bits, 0.5, 1.0, 3, 1.2)
+
+
+def test_crossings_find_the_right_edges():
+    time = np.linspace(0, 4, 401)
+    clock = np.where((time % 2) < 1, 0.0, 1.2)
+    rising = measure.crossings(time, clock, 0.6, rising=True)
+    falling = measure.crossings(time, clock, 0.6, rising=False)
+    assert rising == pytest.approx([0.995, 2.995], abs=1e-6)
+    assert falling == pytest.approx([1.995, 3.995], abs=1e-6)
+    assert measure.next_edge(rising, 1.5) == pytest.approx(2.995, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.next_edge(rising, 3.5)
+
+
+def test_decision_decodes_the_illegal_pattern_as_zero():
+    assert measure.decision(True, True) == 1
+    assert measure.decision(False, False) == -1
+    assert measure.decision(False, True) == 0
+    assert measure.decision(True, False) == 0
+
+
+# ---------------------------------------------------------------------------
+# bench output files
+# ---------------------------------------------------------------------------
+def test_figures_take_the_last_value_and_need_fails_on_missing(tmp_path):
+    from bamvik import results
+    log = tmp_path / "run.log"
+    log.write_text("gain = 1\nnoise line\nvout_1 = 2.5e-2\ngain = 3\ncodes: 1 2 3\n")
+    found = results.figures(log)
+    assert found["gain"] == 3 and found["vout_1"] == 0.025
+    with pytest.raises(measure.MeasureError):
+        results.need(found, "verr_1")
+    with pytest.raises(measure.MeasureError):
+        results.figures(tmp_path / "missing.log")
+
+
+def test_wrdata_rejects_wrong_columns_and_garbage(tmp_path):
+    from bamvik import results
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 0 2\n1 3 1 4\n")
+    time, values = results.wrdata(good, 2)
+    assert values.tolist() == [[1, 2], [3, 4]]
+    with pytest.raises(measure.MeasureError):
+        results.wrdata(good, 3)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1 0 x\n")
+    with pytest.raises(measure.MeasureError):
+        results.wrdata(bad, 2)

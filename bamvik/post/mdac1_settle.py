@@ -39,7 +39,7 @@ def main():
         vref = np.interp(read, time, vrefp - vrefn)
         ideal = 2 * vin - step * vref
         error = np.interp(read, time, o1p - o1n) - ideal
-        note = "over range, not judged" if abs(vin) > vref else ""
+        note = "over range, not judged" if abs(vin) > 1.05 * vref else ""
         print(f"conversion {index}: vin {vin:+.4f} V (pins {pin:+.4f} V), D {step:+d}, ideal {ideal:+.4f} V, "
               f"error {error * 1e3:+.3f} mV {note}")
         if not note:
