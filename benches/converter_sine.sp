@@ -14,7 +14,7 @@ Bamvik converter, 64-conversion sine at one corner
 * ---------------------------------------------------------------------------
 * Every bench source ramps with the supply over 50 ns, so the run starts
 * from a zero operating point, and the clock starts at the end of the ramp.
-* 64 conversions of 7 input cycles follow a preamble of 12 periods, which is
+* 64 conversions of 7 input cycles follow a preamble of 13 periods, which is
 * longer than the measured start-up, and five periods of pipeline latency.
 * Words are read half a period after the clock's rising edge, when dout is
 * steady.
@@ -23,31 +23,38 @@ Bamvik converter, 64-conversion sine at one corner
 .param fin={cycles/(64*period)}
 .param ramp=50n
 .param tclock={ramp}
-.param preamble={tclock + 12*period}
+.param preamble={tclock + 13*period}
 .param first={preamble + 5*period + period/2}
 .param tstop={first + 64*period}
 .param amplitude=0.199
 
-* KLU and trapezoidal steps at a 1e-3 tolerance take about half the time of
-* the default solver and Gear steps at 1e-4 on this 2,200-device circuit.
-.option method=trap reltol=1e-3 klu
+* KLU at a 1e-3 tolerance takes about half the time of the default solver
+* at 1e-4 on this 1,800-device circuit. Trapezoidal steps were faster still
+* but stopped at the supply inductor at the cold corner.
+.option method=gear reltol=1e-3 klu
 
 * ---------------------------------------------------------------------------
 * bench sources
 * ---------------------------------------------------------------------------
+* Each pin has 1 pF of package capacitance between its trace and bond wire,
+* which also gives the inductor's node a capacitance for the solver.
 Vsup   sup   0 PWL(0 0 {ramp} {vdd})
 Rsup   sup   sup1 0.2
 Lsup   sup1  vdd  1n
+Csup   sup1  0    1p
 Vlog   vddl  0 PWL(0 0 {ramp} {vdd})
 Vrp    rp    0 PWL(0 0 {ramp} 0.8)
 Rrp    rp    rp1  5
 Lrp    rp1   vrefp 1n
+Crp    rp1   0    1p
 Vrn    rn    0 PWL(0 0 {ramp} 0.4)
 Rrn    rn    rn1  5
 Lrn    rn1   vrefn 1n
+Crn    rn1   0    1p
 Vcm    cm    0 PWL(0 0 {ramp} 0.6)
 Rcm    cm    cm1  5
 Lcm    cm1   vcm  1n
+Ccm    cm1   0    1p
 Vck    ck    0 PULSE(0 {vdd} {tclock} 200p 200p {period/2-200p} {period})
 Rck    ck    clk  50
 * each input side is the common-mode ramp plus its half of the sine

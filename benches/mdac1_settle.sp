@@ -18,7 +18,7 @@ Bamvik stage-1 residue settling, worst-case input, stage 2 as load
 .param period=65.1n
 .param ramp=50n
 .param tclock={ramp}
-.param preamble={tclock + 5*period}
+.param preamble={tclock + 13*period}
 .param tsample={preamble + period/2 + 0.6n}
 .param conversions=9
 .param tstop={preamble + conversions*period}
@@ -41,15 +41,20 @@ Bamvik stage-1 residue settling, worst-case input, stage 2 as load
 * ---------------------------------------------------------------------------
 * bench sources
 * ---------------------------------------------------------------------------
+* Each pin has 1 pF of package capacitance between its trace and bond wire,
+* which also gives the inductor's node a capacitance for the solver.
 Vsup   sup   0 PWL(0 0 {ramp} {vdd})
 Rsup   sup   sup1 0.2
 Lsup   sup1  vdd  1n
+Csup   sup1  0    1p
 Vrp    rp    0 PWL(0 0 {ramp} 0.8)
 Rrp    rp    rp1  5
 Lrp    rp1   vrefp 1n
+Crp    rp1   0    1p
 Vrn    rn    0 PWL(0 0 {ramp} 0.4)
 Rrn    rn    rn1  5
 Lrn    rn1   vrefn 1n
+Crn    rn1   0    1p
 Vck    ck    0 PULSE(0 {vdd} {tclock} 200p 200p {period/2-200p} {period})
 Rck    ck    clk  50
 * each input side is the common-mode ramp plus half of the differential level

@@ -8,30 +8,36 @@ Bamvik start-up from a supply ramp
 .include $ROOT/spice/flash.spice
 .include $ROOT/spice/adc_core.spice
 
-* Every bench source ramps with the supply, and the clock runs from the
-* start of the ramp, as a board clock would. The run is long enough that
-* its last four periods stand for the final state. KLU and trapezoidal
-* steps halve the run time of the whole converter.
-.option method=trap reltol=1e-3 klu
+* Every bench source ramps with the supply, and the clock starts at the end
+* of the ramp, as in the converter benches. The run is long enough that
+* its last four periods stand for the final state. KLU at a 1e-3 tolerance
+* halves the run time of the whole converter.
+.option method=gear reltol=1e-3 klu
 
 .param period=65.1n
 .param ramp=50n
 .param periods=16
 .param tstop={periods*period}
 
+* Each pin has 1 pF of package capacitance between its trace and bond wire,
+* which also gives the inductor's node a capacitance for the solver.
 Vsup   sup   0 PWL(0 0 {ramp} {vdd})
 Rsup   sup   sup1 0.2
 Lsup   sup1  vdd  1n
+Csup   sup1  0    1p
 Vrp    rp    0 PWL(0 0 {ramp} 0.8)
 Rrp    rp    rp1  5
 Lrp    rp1   vrefp 1n
+Crp    rp1   0    1p
 Vrn    rn    0 PWL(0 0 {ramp} 0.4)
 Rrn    rn    rn1  5
 Lrn    rn1   vrefn 1n
+Crn    rn1   0    1p
 Vcm    cm    0 PWL(0 0 {ramp} 0.6)
 Rcm    cm    cm1  5
 Lcm    cm1   vcm  1n
-Vck    ck    0 PULSE(0 {vdd} 0 200p 200p {period/2-200p} {period})
+Ccm    cm1   0    1p
+Vck    ck    0 PULSE(0 {vdd} {ramp} 200p 200p {period/2-200p} {period})
 Rck    ck    clk  50
 Rip    cm1   vinp 50
 Rin    cm1   vinn 50

@@ -60,10 +60,18 @@ Xa8   o7p o7n t4 t2 p2b p1 force_en7 force_code15 force_code14 code15 code14
 Xfl   o8p o8n t3 t3 t5 t1 p1b code16 code17 code18 vdd vss flash
 
 * on-chip decoupling
+* The bond wire's 1 nH and these 11 pF resonate near 1.5 GHz; the 10 ohm in
+* series with half of them damps it to a Q near 1, which keeps clock and
+* comparator edges from ringing on vdd.
 XCd1  vdd vss cap_cmim w=30u l=30u
 XCd2  vdd vss cap_cmim w=30u l=30u
 XCd3  vdd vss cap_cmim w=30u l=30u
 XCd4  vdd vss cap_cmim w=30u l=30u
+XCd6  vdds vss cap_cmim w=30u l=30u
+XCd7  vdds vss cap_cmim w=30u l=30u
+XCd8  vdds vss cap_cmim w=30u l=30u
+XCd9  vdds vss cap_cmim w=30u l=30u
+XRd   vdd vdds vss rppd w=20u l=0.5u
 * vcm sets the input common mode at the driver; on chip it is only decoupled.
 XCd5  vcm vss cap_cmim w=20u l=20u
 

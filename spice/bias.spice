@@ -42,10 +42,10 @@ XMd  vcmi vcmi vss  vss  sg13_lv_nmos w=60u l=1u ng=6 ad=10.8p as=10.8p pd=122u 
 XCd  vcmi vss  cap_cmim w=36u l=36u                                                  ; 2 pF
 
 * start-up detector
-* 2 uA from the reference charges 0.5 pF, so pre falls about 0.15 us after
+* 2 uA from the reference charges 1.4 pF, so pre falls about 0.35 us after
 * the bias current has come up.
 XMt1 det  x    vdd  vdd  sg13_lv_pmos w=2u l=1u ad=0.36p as=0.36p pd=4.36u ps=4.36u
-XCt  det  vss  cap_cmim w=18u l=18u                                                  ; 0.5 pF
+XCt  det  vss  cap_cmim w=30u l=30u                                                  ; 1.4 pF
 Xi1  det1 det  vdd  vss  sg13g2_inv_1
 Xi2  preb det1 vdd  vss  sg13g2_inv_2
 Xi3  pre  preb vdd  vss  sg13g2_inv_4

@@ -9,7 +9,7 @@ from bamvik import measure, results, spicerun, words
 
 PERIOD = 65.1e-9
 TCLOCK = 100e-9
-PREAMBLE = 16
+PREAMBLE = 13
 LATENCY = 5
 LSB = 0.8 / 1024
 IDEAL_STEP = 256
@@ -51,7 +51,8 @@ def pwl(points):
 
 
 def stimulus(steps, supply):
-    clock, data, update, inp, inn = [(0, 0)], [(0, 0)], [(0, 0)], [(0, 0.6)], [(0, 0.6)]
+    clock, data, update = [(0, 0)], [(0, 0)], [(0, 0)]
+    inp, inn = [(0, 0), (TCLOCK, 0.6)], [(0, 0), (TCLOCK, 0.6)]
     for index, (step, vin) in enumerate(steps):
         sample = PREAMBLE + index
         start = TCLOCK + (sample - 1) * PERIOD + PERIOD / 2 + 1e-9
@@ -83,19 +84,26 @@ def body(steps, supply):
     dout = " ".join(f"dout{i}" for i in range(10))
     return f"""
 .param vdd={supply}
+.option method=gear reltol=1e-3 klu
+* Each pin has 1 pF of package capacitance between its trace and bond wire,
+* which also gives the inductor's node a capacitance for the solver.
 Vsup   sup   0 PWL(0 0 100n {supply})
 Rsup   sup   sup1 0.2
 Lsup   sup1  vdd  1n
-Vlog   vddl  0 {supply}
-Vrp    rp    0 0.8
+Csup   sup1  0    1p
+Vlog   vddl  0 PWL(0 0 100n {supply})
+Vrp    rp    0 PWL(0 0 100n 0.8)
 Rrp    rp    rp1  5
 Lrp    rp1   vrefp 1n
-Vrn    rn    0 0.4
+Crp    rp1   0    1p
+Vrn    rn    0 PWL(0 0 100n 0.4)
 Rrn    rn    rn1  5
 Lrn    rn1   vrefn 1n
-Vcm    cm    0 0.6
+Crn    rn1   0    1p
+Vcm    cm    0 PWL(0 0 100n 0.6)
 Rcm    cm    cm1  5
 Lcm    cm1   vcm  1n
+Ccm    cm1   0    1p
 Vck    ck    0 PULSE(0 {supply} {TCLOCK} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD})
 Rck    ck    clk  50
 Vip    ip    0 {inp}
@@ -116,7 +124,7 @@ Xlogic {codes} code_clk rst_n sclk sin supd
 
 .save {backend} forced
 .control
-tran 50p {stop:.6e}
+tran 0.5n {stop:.6e}
 wrdata backend.txt {backend} forced
 .endc
 """
