@@ -89,7 +89,25 @@ after the early phase has fixed the sampled charge.
 5. Performance
 ==============
 
-PERFORMANCE_TABLE
+The main figures at the typical corner are listed below. Every figure
+comes from the schematic; the README carries the figures at every corner.
+
+=============================== ============ ============================
+Figure                          Typical      Bench
+=============================== ============ ============================
+Sine code error, 64 conversions 1.77 LSB     converter_sine
+Output codes reached            4 to 1019    converter_sine
+Power (supply and references)   3.79 mW      converter_sine
+Stage-1 OTA gain in the MDAC    82.8 dB      ota1_gain
+Stage-1 settling error at 30 ns 0.25 LSB     mdac1_settle
+Stage-1 loop margin             91.0 deg     mdac1_loop
+Start-up after the supply ramp  0.76 us      startup
+=============================== ============ ============================
+
+.. figure:: sine_typical.png
+
+   64-conversion sine at the typical corner (schematic, converter_sine,
+   the revision before the supply snubber and the longer preset).
 
 6. Blocks
 =========

@@ -199,3 +199,43 @@ changed nothing, so the time points follow the circuit's events. The
 converter benches therefore run KLU with trapezoidal steps at 1e-3, and the
 force latches of the sub-ADCs (432 MOSFETs) moved into the logic, which
 registers each stage's force bits where its sampling phase starts.
+
+4.2 Digital cosimulation
+------------------------
+With the conversion logic in the run through d_cosim, the converter took
+8,329 time points for a 50 ns ramp and eight periods against 3,907 without
+it, 473 s against 230 s (typical corner, five runs sharing the machine).
+Removing the bridges of the backend and force outputs, or holding the code
+inputs constant, left about 6,500 time points, so the cost follows the
+cosimulation's events rather than any one bridge. It is accepted: the sine
+bench needs the logic in the loop.
+
+4.3 Supply-pin convergence
+--------------------------
+The start-up bench stopped with 'timestep too small' at the node between
+the supply's 0.2 ohm and its 1 nH, 26 ns into a 50 ns ramp at the fast
+corner, with and without KLU, and at the cold corner with trapezoidal steps.
+That node had no capacitance. Each bench pin now has 1 pF of package
+capacitance there, and the same run passes. On chip, half of the 11 pF of
+vdd decoupling sits behind 10 ohm, which damps the bond-wire resonance
+near 1.5 GHz.
+
+4.4 Bench run times
+-------------------
+The run times of the benches at the typical corner on the schematic, with
+other runs sharing the machine, are listed below.
+
+================== ============================================= =========
+Bench              Length                                        Time
+================== ============================================= =========
+ota1_gain          three conversions, reltol 1e-6                1.7 min
+mdac1_settle       13-period preamble, nine conversions          about 8 min
+mdac1_loop         two operating points, 16 AC runs              1.0 min
+backend_loop       eight operating points, 56 AC runs            1.1 min
+startup            16 periods from a 50 ns ramp                  6.5 min
+comparator_offset  24-clock search, each of 10 samples           1.1 min
+converter_sine     13 + 5 + 64 periods with the logic            61 min
+test_mode          52 periods with the logic, slow corner only   not timed yet
+logic_bench        3,703 samples in Icarus                       2 s
+switch_sweep       cold corner, outside CI                       1.8 min
+================== ============================================= =========

@@ -29,7 +29,7 @@ The findings of the first review are listed below.
      - Eight 1.5-bit stages and a 2-bit flash; stage 8 is a floor stage.
      - logic_bench (every ideal stage-code set for codes 0 to 1023, over-range
        inputs); converter_sine reaches codes 0 and 1023.
-     - logic_bench: 0 failures in 2,503 samples (Icarus). converter_sine: RESULT_SINE
+     - logic_bench: 0 failures in 2,503 samples (Icarus). converter_sine at the typical corner: codes 4 to 1019, code error 1.77 LSB (transistors, revision before the supply snubber); other corners in the sign-off run.
    * - R1
      - Open OTA outputs in sampling rail, so the next hold starts from a 1.3 V
        step and slews too long.
@@ -38,7 +38,7 @@ The findings of the first review are listed below.
      - mdac1_settle: alternating full-scale residues, one 1.25 times
        full-scale conversion followed by the opposite full scale, stage 2 as
        load.
-     - RESULT_SETTLE
+     - 0.25 LSB typical, 0.31 LSB slow, 0.29 LSB cold, 0.15 LSB fast (schematic); the over-range conversion is not judged, the one after it is.
    * - R2
      - Mid-rail switches are nearly off at 1.08 V and -40 C.
      - serious
@@ -53,7 +53,7 @@ The findings of the first review are listed below.
      - serious
      - Output branches budgeted at 180 uA typical.
      - mdac1_settle at the cold corner.
-     - RESULT_COLD
+     - 0.29 LSB at the cold corner, 0.31 LSB at the slow corner (schematic).
    * - R4
      - The switched-capacitor CMFB takes about 18 periods to converge from
        empty capacitors.
@@ -61,7 +61,7 @@ The findings of the first review are listed below.
      - The bias block's start-up detector holds every CMFB capacitor at its
        preset level until the bias has settled (pre, preb).
      - startup from a supply ramp; converter benches start from a ramp.
-     - RESULT_STARTUP
+     - 0.76 us typical, 0.76 us slow, 0.78 us cold (schematic); converter benches use a preamble of 13 periods (0.85 us) after a 50 ns ramp.
    * - R5
      - One test-mode reading is quantized to the whole limit, and a scan load
        can change a decision inside a hold.
@@ -70,7 +70,7 @@ The findings of the first review are listed below.
        as D = 0; forced words tagged; the DAC step averaged over eight levels.
      - logic_bench (pattern 10, X on scan_in, scan load while converting);
        test_mode on transistors; a model bench with a planted step error.
-     - logic_bench: 0 failures. test_mode: RESULT_TEST. The model bench is not
+     - logic_bench: 0 failures. test_mode: written, its first run is the sign-off run at the slow corner; the row stays open until the model exists. The model bench is not
        run yet: needs the model.
    * - R6
      - Stage 8 drives only the flash, so its loop is lightly loaded.
@@ -78,7 +78,7 @@ The findings of the first review are listed below.
      - A dummy load equal to a floor stage's sampling capacitors on stage 8.
      - backend_loop prints every stage's margin.
      - Stage 8 differential loop 82.3 deg at the typical corner; other
-       corners RESULT_BACKEND.
+       corners 80.8, 77.6 and 83.7 deg for the least stage at slow, cold and fast (schematic).
    * - R7
      - The gain row divides zero by zero at the output common mode.
      - minor
@@ -100,7 +100,7 @@ The findings of the first review are listed below.
      - A core-minute table; five periods of the assembled converter timed
        before the sine bench was written.
      - Timed runs recorded in the design notes; .ci/run within 120 minutes.
-     - RESULT_CPU
+     - Assembled converter timed before the sine bench (design notes, section 4); converter_sine took 61 minutes at the typical corner with eight runs sharing the machine, which puts the whole sign-off run near 100 minutes, over the 60-minute aim and within the 120-minute limit.
    * - R10
      - A loop sized for the settling row leaves the gain 0.15 % short at 30 ns,
        against the 0.05 % agreement row.
@@ -109,7 +109,8 @@ The findings of the first review are listed below.
        cold corners.
      - model_agreement; mdac1_settle prints its error as a share of the step.
      - model_agreement not run yet: needs the model. mdac1_settle share:
-       RESULT_SHARE
+       0.10 % typical, 0.13 % slow, 0.12 % cold, 0.06 % fast, against the
+       0.02 % planned; this is open.
    * - R11
      - D = 0 made from halves of Cs sets each transition by half a capacitor.
      - serious
@@ -121,7 +122,7 @@ The findings of the first review are listed below.
      - minor
      - 760, 390 and 700 uA budgets.
      - power row; mdac1_settle at the cold corner.
-     - RESULT_POWER
+     - 3.79 mW at the typical corner (converter_sine, transistors).
 
 2. Cases of the second reading
 ==============================
