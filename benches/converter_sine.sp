@@ -31,7 +31,10 @@ Bamvik converter, 64-conversion sine at one corner
 * KLU at a 1e-3 tolerance takes about half the time of the default solver
 * at 1e-4 on this 1,800-device circuit. Trapezoidal steps were faster still
 * but stopped at the supply inductor at the cold corner.
-.option method=gear reltol=1e-3 klu
+* A 10 Gohm shunt on every node lets the solver through the first clock edges
+* after the ramp, where nets of unpowered kit cells left the matrix singular
+* at the slow and cold corners; it draws at most 0.1 nA.
+.option method=gear reltol=1e-3 klu rshunt=1e10
 
 * ---------------------------------------------------------------------------
 * bench sources

@@ -12,7 +12,10 @@ Bamvik start-up from a supply ramp
 * of the ramp, as in the converter benches. The run is long enough that
 * its last four periods stand for the final state. KLU at a 1e-3 tolerance
 * halves the run time of the whole converter.
-.option method=gear reltol=1e-3 klu
+* A 10 Gohm shunt on every node lets the solver through the first clock edges
+* after the ramp, where nets of unpowered kit cells left the matrix singular
+* at the slow and cold corners; it draws at most 0.1 nA.
+.option method=gear reltol=1e-3 klu rshunt=1e10
 
 .param period=65.1n
 .param ramp=50n

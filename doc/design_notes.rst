@@ -239,3 +239,13 @@ test_mode          52 periods with the logic, slow corner only   not timed yet
 logic_bench        3,703 samples in Icarus                       2 s
 switch_sweep       cold corner, outside CI                       1.8 min
 ================== ============================================= =========
+
+4.5 Singular matrix after the ramp
+----------------------------------
+In the first sign-off run the sine bench stopped 10 ns after the ramp at the
+cold corner and the start-up bench 13 ns before its end at the slow corner,
+both with 'timestep too small' after 'singular matrix' warnings on nets of
+kit cells and bias replicas that the ramp had left undefined. A 10 Gohm
+shunt on every node (rshunt) carried the same cold run through, as did a
+100 ns ramp or the default solver. The converter benches now set the shunt,
+which draws at most 0.1 nA a node.

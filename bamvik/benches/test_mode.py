@@ -84,7 +84,9 @@ def body(steps, supply):
     dout = " ".join(f"dout{i}" for i in range(10))
     return f"""
 .param vdd={supply}
-.option method=gear reltol=1e-3 klu
+* KLU at 1e-3, and a 10 Gohm shunt that carries the solver past the first
+* clock edges after the ramp, as in the sine bench.
+.option method=gear reltol=1e-3 klu rshunt=1e10
 * Each pin has 1 pF of package capacitance between its trace and bond wire,
 * which also gives the inductor's node a capacitance for the solver.
 Vsup   sup   0 PWL(0 0 100n {supply})
