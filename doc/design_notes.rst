@@ -249,3 +249,12 @@ kit cells and bias replicas that the ramp had left undefined. A 10 Gohm
 shunt on every node (rshunt) carried the same cold run through, as did a
 100 ns ramp or the default solver. The converter benches now set the shunt,
 which draws at most 0.1 nA a node.
+
+4.6 Start-up bench during the ramp
+----------------------------------
+In the second sign-off run the start-up bench still stopped with
+'timestep too small' during the 50 ns supply ramp at the slow corner (34 ns)
+and the fast corner (29 ns), with the pin capacitance and the shunt in
+place; the typical (0.749 us) and cold (0.782 us) runs passed. A 200 ns ramp
+ran through at the fast corner in a three-period trial. The row is open
+until a longer ramp has been run at every corner.

@@ -37,13 +37,13 @@ unless marked). The model and the drawn core are not built yet.
 | Row                              | Limit        | typical   | slow      | cold      | fast      | Source and run                          |
 |----------------------------------|--------------|-----------|-----------|-----------|-----------|-----------------------------------------|
 | Stage-1 OTA gain (ota_gain)      | >= 72 dB     | 82.8 dB   | 77.8 dB   | 80.4 dB   | 87.9 dB   | schematic, ota1_gain                    |
-| Stage-1 settling (settling)      | <= 0.5 LSB   | 0.25 LSB  | 0.31 LSB  | 0.29 LSB  | 0.15 LSB  | schematic, mdac1_settle (extracted: not drawn yet) |
+| Stage-1 settling (settling)      | <= 0.5 LSB   | 0.27 LSB  | 0.31 LSB  | 0.43 LSB  | 0.17 LSB  | schematic, mdac1_settle, sign-off run (extracted: not drawn yet) |
 | Stage-1 loop margin              | >= 60 deg    | 91.0 deg  | 91.8 deg  | 87.2 deg  | 89.9 deg  | schematic, mdac1_loop                   |
 | Stage-1 local loops              | >= 45 deg    | 65.3 deg  | 68.5 deg  | 64.4 deg  | 62.1 deg  | schematic, mdac1_loop (CM in hold and sampling, boosters) |
 | Stages 2 to 8 loop margin        | >= 60 deg    | 82.6 deg  | 80.8 deg  | 77.6 deg  | 83.7 deg  | schematic, backend_loop                 |
 | Stages 2 to 8 local loops        | >= 45 deg    | 66.7 deg  | 70.4 deg  | 65.6 deg  | 62.8 deg  | schematic, backend_loop                 |
-| Start-up                         | <= 5 us      | 0.76 us   | 0.76 us   | 0.78 us   | see CI    | schematic, startup                      |
-| Comparator threshold error       | <= 50 mV     | 32.2 mV   | 13.7 mV*  | 14.2 mV*  | 43.2 mV   | schematic, comparator_offset, 10 samples (* one run without mismatch) |
+| Start-up                         | <= 5 us      | 0.75 us   | no figure | 0.78 us   | no figure | schematic, startup (sign-off run; the slow and fast runs stop during the ramp, see design notes 4.6) |
+| Comparator threshold error       | <= 50 mV     | 37.7 mV   | 13.7 mV*  | 14.2 mV*  | 43.2 mV   | schematic, comparator_offset, 10 samples (sign-off run at typical; * one run without mismatch) |
 | Sine code error (64 conversions) | <= 3 LSB     | 1.77 LSB  | see CI    | see CI    | see CI    | transistors, converter_sine             |
 | Power                            | <= 6 mW      | 3.79 mW   | -         | -         | -         | transistors, converter_sine             |
 | Test-mode DAC step               | <= 1 LSB     | -         | not built | -         | -         | needs the model                         |
