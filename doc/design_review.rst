@@ -61,7 +61,7 @@ The findings of the first review are listed below.
      - The bias block's start-up detector holds every CMFB capacitor at its
        preset level until the bias has settled (pre, preb).
      - startup from a supply ramp; converter benches start from a ramp.
-     - 0.76 us typical, 0.76 us slow, 0.78 us cold (schematic); converter benches use a preamble of 13 periods (0.85 us) after a 50 ns ramp.
+     - 0.75 us typical and 0.78 us cold in the sign-off run (schematic); an earlier run gave 0.76 us slow. In the sign-off run the slow and fast start-up runs stopped during the supply ramp, so that row is open. Converter benches use a preamble of 13 periods (0.85 us) after a 50 ns ramp.
    * - R5
      - One test-mode reading is quantized to the whole limit, and a scan load
        can change a decision inside a hold.
