@@ -258,3 +258,11 @@ and the fast corner (29 ns), with the pin capacitance and the shunt in
 place; the typical (0.749 us) and cold (0.782 us) runs passed. A 200 ns ramp
 ran through at the fast corner in a three-period trial. The row is open
 until a longer ramp has been run at every corner.
+
+4.7 Test-mode bench
+-------------------
+The first run of test_mode (slow corner, in the second sign-off run) read
+the forced tag low on all 34 words, so the bench's scan loads did not reach
+the force register through the bridges. The bench stops there and prints no
+step. The cause is not found yet; the scan timing against the reset release
+and the bit order are the first suspects.
