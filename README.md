@@ -44,7 +44,7 @@ unless marked). The model and the drawn core are not built yet.
 | Stages 2 to 8 local loops        | >= 45 deg    | 66.7 deg  | 70.4 deg  | 65.6 deg  | 62.8 deg  | schematic, backend_loop                 |
 | Start-up                         | <= 5 us      | 0.75 us   | no figure | 0.78 us   | no figure | schematic, startup (sign-off run; the slow and fast runs stop during the ramp, see design notes 4.6) |
 | Comparator threshold error       | <= 50 mV     | 37.7 mV   | 13.7 mV*  | 14.2 mV*  | 43.2 mV   | schematic, comparator_offset, 10 samples (sign-off run at typical; * one run without mismatch) |
-| Sine code error (64 conversions) | <= 3 LSB     | 1.77 LSB  | see CI    | see CI    | see CI    | transistors, converter_sine             |
+| Sine code error (64 conversions) | <= 3 LSB     | 1.77 LSB  | 2.06 LSB  | 7.72 LSB (missed) | 6.34 LSB (missed) | transistors, converter_sine, sign-off run |
 | Power                            | <= 6 mW      | 3.79 mW   | -         | -         | -         | transistors, converter_sine             |
 | Test-mode DAC step               | <= 1 LSB     | -         | not built | -         | -         | needs the model                         |
 | Model gain agreement, DNL, INL   |              | not built |           |           |           | needs the model                         |
