@@ -22,21 +22,33 @@ def _finite_array(values, name, minimum=1):
 # ---------------------------------------------------------------------------
 # sine fit
 # ---------------------------------------------------------------------------
+def _sine_coefficients(values, cycles):
+    """Offset, cosine and sine coefficients at a known number of cycles, and the basis."""
+    values = _finite_array(values, "values", minimum=8)
+    count = values.size
+    if not 0 < cycles < count / 2:
+        raise MeasureError(f"cycles must lie between 0 and {count / 2}, got {cycles}")
+    phase = 2 * math.pi * cycles * np.arange(count) / count
+    basis = np.column_stack([np.ones(count), np.cos(phase), np.sin(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return coefficients, basis
+
+
 def sine_fit(codes, cycles):
     """Least-squares fit of offset + a cos + b sin at a known number of cycles.
 
     Returns (fit, amplitude, offset). The record holds exactly `cycles` periods
     of the input, so the frequency is known and the fit is linear.
     """
-    codes = _finite_array(codes, "codes", minimum=8)
-    count = codes.size
-    if not 0 < cycles < count / 2:
-        raise MeasureError(f"cycles must lie between 0 and {count / 2}, got {cycles}")
-    phase = 2 * math.pi * cycles * np.arange(count) / count
-    basis = np.column_stack([np.ones(count), np.cos(phase), np.sin(phase)])
-    coefficients, *_ = np.linalg.lstsq(basis, codes, rcond=None)
+    coefficients, basis = _sine_coefficients(codes, cycles)
     fit = basis @ coefficients
     return fit, float(math.hypot(coefficients[1], coefficients[2])), float(coefficients[0])
+
+
+def sine_phase(values, cycles):
+    """Phase in radians of the fitted sine, as offset + amplitude sin(w n + phase)."""
+    coefficients, _ = _sine_coefficients(values, cycles)
+    return float(math.atan2(coefficients[1], coefficients[2]))
 
 
 def code_error(codes, cycles):

@@ -10,25 +10,34 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from bamvik import measure, results, words  # noqa: E402
-from bamvik.post.converter_sine import CONVERSIONS, CYCLES  # noqa: E402
+from bamvik import measure  # noqa: E402
+from bamvik import results  # noqa: E402
+from bamvik.post.converter_sine import CONVERSIONS, CYCLES, LSB, read_codes, sampled_input  # noqa: E402
 
 
 def sine(folder, output, label):
     folder = Path(folder)
-    found = results.figures(folder / "run.log")
-    first, period, supply = results.need(found, "read_first_s", "read_period_s", "supply_v")
-    time, bits = results.wrdata(folder / "dout.txt", 11)
-    codes = words.read_words(time, bits[:, :10], first, period, CONVERSIONS, supply)
+    codes, _, _ = read_codes(folder)
     fit, _, _ = measure.sine_fit(codes, CYCLES)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
-                                         gridspec_kw={"height_ratios": [2, 1]})
+    vin, instants = sampled_input(folder)
+    time, inputs = results.wrdata(folder / "inputs.txt", 2)
+    shown = (time > instants[0] - 1e-7) & (time < instants[-1] + 1e-7)
+
+    figure, (stimulus, top, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.4),
+                                                   gridspec_kw={"height_ratios": [1.2, 2, 1]})
+    stimulus.plot(time[shown] * 1e6, (inputs[shown, 0] - inputs[shown, 1]) * 1e3, linewidth=0.8)
+    stimulus.plot(instants * 1e6, vin * LSB * 1e3, "o", markersize=2.5, label="judged samples")
+    stimulus.set_xlabel("time (us)")
+    stimulus.set_ylabel("vinp - vinn (mV)")
+    stimulus.legend(loc="upper right", fontsize=8)
+    stimulus.set_title(f"64-conversion sine, {label}")
+
     index = np.arange(CONVERSIONS)
     top.plot(index, codes, "o", markersize=3, label="dout")
     top.plot(index, fit, "-", linewidth=0.8, label="fitted sine")
     top.set_ylabel("code")
-    top.set_title(f"64-conversion sine, {label}")
     top.legend(loc="upper right", fontsize=8)
+    bottom.sharex(top)
     bottom.stem(index, codes - fit, basefmt=" ")
     bottom.axhline(3, color="grey", linewidth=0.6, linestyle="--")
     bottom.axhline(-3, color="grey", linewidth=0.6, linestyle="--")

@@ -7,7 +7,6 @@ Bamvik converter, 64-conversion sine at one corner
 .include $ROOT/spice/subadc.spice
 .include $ROOT/spice/flash.spice
 .include $ROOT/spice/adc_core.spice
-.include $ROOT/benches/include/logic_cosim.inc
 
 * ---------------------------------------------------------------------------
 * timing
@@ -45,7 +44,6 @@ Vsup   sup   0 PWL(0 0 {ramp} {vdd})
 Rsup   sup   sup1 0.2
 Lsup   sup1  vdd  1n
 Csup   sup1  0    1p
-Vlog   vddl  0 PWL(0 0 {ramp} {vdd})
 Vrp    rp    0 PWL(0 0 {ramp} 0.8)
 Rrp    rp    rp1  5
 Lrp    rp1   vrefp 1n
@@ -67,17 +65,39 @@ Rip    ip    vinp 50
 Vin    in    ic SIN(0 {-amplitude} {fin})
 Rin    in    vinn 50
 Vrst   rst_n 0 PWL(0 0 {preamble/2} 0 {preamble/2+1n} {vdd})
-Vscan  scan  0 0
 
 * ---------------------------------------------------------------------------
-* converter and logic
+* converter
 * ---------------------------------------------------------------------------
-Xadc vinp vinn vrefp vrefn vcm clk force_en0 force_en1 force_en2 force_en3 force_en4 force_en5 force_en6 force_en7
-+ force_code0 force_code1 force_code2 force_code3 force_code4 force_code5 force_code6 force_code7 force_code8 force_code9 force_code10 force_code11 force_code12 force_code13 force_code14 force_code15
+* In normal conversion the logic holds every force pin low and acts on
+* nothing analog, so the force pins are tied to ground here and the stage
+* codes are recorded. The post-processor runs the logic's RTL in Icarus on
+* their mid-supply crossings, as the cosimulation bridges would.
+Xadc vinp vinn vrefp vrefn vcm clk 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code_clk vdd 0 adc_core
-Xlogic code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code_clk rst_n scan scan scan
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 backend0 backend1 backend2 backend3 backend4 backend5 backend6 backend7 backend8 forced
-+ force_en0 force_en1 force_en2 force_en3 force_en4 force_en5 force_en6 force_en7 force_code0 force_code1 force_code2 force_code3 force_code4 force_code5 force_code6 force_code7 force_code8 force_code9 force_code10 force_code11 force_code12 force_code13 force_code14 force_code15 vddl 0 bamvik_logic_cosim_a
+
+* output load of each code pin: the logic's input and its wire
+Xcl0  code0  0 cparasitic c=5f
+Xcl1  code1  0 cparasitic c=5f
+Xcl2  code2  0 cparasitic c=5f
+Xcl3  code3  0 cparasitic c=5f
+Xcl4  code4  0 cparasitic c=5f
+Xcl5  code5  0 cparasitic c=5f
+Xcl6  code6  0 cparasitic c=5f
+Xcl7  code7  0 cparasitic c=5f
+Xcl8  code8  0 cparasitic c=5f
+Xcl9  code9  0 cparasitic c=5f
+Xcl10 code10 0 cparasitic c=5f
+Xcl11 code11 0 cparasitic c=5f
+Xcl12 code12 0 cparasitic c=5f
+Xcl13 code13 0 cparasitic c=5f
+Xcl14 code14 0 cparasitic c=5f
+Xcl15 code15 0 cparasitic c=5f
+Xcl16 code16 0 cparasitic c=5f
+Xcl17 code17 0 cparasitic c=5f
+Xcl18 code18 0 cparasitic c=5f
+Xclc  code_clk 0 cparasitic c=20f
 
 .csparam vdd={vdd}
 .csparam preamble={preamble}
@@ -85,7 +105,8 @@ Xlogic code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
 .csparam period={period}
 .csparam tstop={tstop}
 
-.save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 forced
+.save code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
++ code14 code15 code16 code17 code18 code_clk rst_n vinp vinn
 .save i(Vsup) i(Vrp) i(Vrn) i(Vcm)
 .control
 tran 0.5n $&tstop
@@ -98,6 +119,7 @@ echo "power_mw = $&power_mw"
 echo "read_first_s = $&first"
 echo "read_period_s = $&period"
 echo "supply_v = $&vdd"
-wrdata dout.txt dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 forced
+wrdata codes.txt code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code_clk rst_n
+wrdata inputs.txt vinp vinn
 .endc
 .end

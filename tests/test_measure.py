@@ -37,6 +37,13 @@ def test_code_error_sees_one_wrong_code_in_either_place():
         assert 5.0 < error < 6.5
 
 
+def test_phase_of_a_known_sine_in_either_sign():
+    for phase in (0.3, -1.2):
+        assert measure.sine_phase(quantized_sine(phase=phase), 7) == pytest.approx(phase, abs=0.01)
+    shifted = np.roll(quantized_sine(phase=0.3), 1)
+    assert measure.sine_phase(shifted, 7) == pytest.approx(0.3 - 2 * math.pi * 7 / 64, abs=0.01)
+
+
 def test_code_error_rejects_wrong_cycles_and_garbage():
     with pytest.raises(measure.MeasureError):
         measure.code_error(quantized_sine(), 40)

@@ -3,27 +3,65 @@
 # ===========================================================================
 import sys
 
-from bamvik import measure, results, words
+import numpy as np
+
+from bamvik import measure, replay, results
 
 CONVERSIONS = 64
 CYCLES = 7
+LATENCY = 5
+LSB = 0.8 / 1024
+
+
+def read_codes(folder):
+    """Output words of the run: the RTL in Icarus on the recorded stage codes."""
+    found = results.figures(folder / "run.log")
+    first, period, supply = results.need(found, "read_first_s", "read_period_s", "supply_v")
+    time, signals = results.wrdata(folder / "codes.txt", len(replay.INPUTS))
+    checked = replay.check_captured(time, signals, supply)
+    changes = replay.run(replay.events(time, signals, supply), folder)
+    instants = np.rint((first + period * np.arange(CONVERSIONS) - time[0]) * 1e12).astype(int)
+    if instants[-1] > (time[-1] - time[0]) * 1e12:
+        raise measure.MeasureError("read instants fall outside the record")
+    words = replay.words_at(changes, instants)
+    return words[:, 0], words[:, 2], checked
+
+
+def sampled_input(folder):
+    """Differential input in LSB at the clock's falling edge that ends each sample."""
+    found = results.figures(folder / "run.log")
+    first, period = results.need(found, "read_first_s", "read_period_s")
+    time, inputs = results.wrdata(folder / "inputs.txt", 2)
+    instants = first - LATENCY * period + period * np.arange(CONVERSIONS)
+    if instants[0] < time[0]:
+        raise measure.MeasureError("sampling instants fall outside the record")
+    return np.interp(instants, time, inputs[:, 0] - inputs[:, 1]) / LSB, instants
 
 
 def main():
     folder = results.run_folder()
-    found = results.figures(folder / "run.log")
-    first, period, supply = results.need(found, "read_first_s", "read_period_s", "supply_v")
-    time, bits = results.wrdata(folder / "dout.txt", 11)
-    codes = words.read_words(time, bits[:, :10], first, period, CONVERSIONS, supply)
-    forced = words.read_words(time, bits[:, 10:], first, period, CONVERSIONS, supply)
+    codes, forced, checked = read_codes(folder)
     if forced.any():
         raise measure.MeasureError("words tagged as forced in a normal conversion")
     _, amplitude, offset = measure.sine_fit(codes, CYCLES)
+
+    # The words must follow the input as sampled, a period off shifts the
+    # phase by 0.69 rad.
+    vin, _ = sampled_input(folder)
+    _, input_amplitude, _ = measure.sine_fit(vin, CYCLES)
+    lag = measure.sine_phase(codes, CYCLES) - measure.sine_phase(vin, CYCLES)
+    lag = (lag + np.pi) % (2 * np.pi) - np.pi
+    if abs(lag) > 0.3 or not 0.9 < amplitude / input_amplitude < 1.1:
+        raise measure.MeasureError(f"the words do not follow the sampled input: phase {lag:.3f} rad, "
+                                   f"amplitude {amplitude:.1f} against {input_amplitude:.1f} LSB")
     print("codes: " + " ".join(str(code) for code in codes))
+    print(f"captured_edges = {checked}")
     print(f"code_min = {codes.min()}")
     print(f"code_max = {codes.max()}")
     print(f"fit_amplitude_lsb = {amplitude:.3f}")
     print(f"fit_offset_lsb = {offset:.3f}")
+    print(f"input_amplitude_lsb = {input_amplitude:.3f}")
+    print(f"phase_lag_rad = {lag:.3f}")
     print(f"code_error_lsb = {measure.code_error(codes, CYCLES):.3f}")
 
 
