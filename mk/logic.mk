@@ -5,19 +5,12 @@
 
 LOGIC_BUILD  := build/logic
 LOGIC_RTL    := rtl/bamvik_logic.sv
-LOGIC_COSIM  := rtl/bamvik_logic_cosim.sv
-LOGIC_VVP    := $(LOGIC_BUILD)/bamvik_logic_cosim.vvp \
-                $(LOGIC_BUILD)/logic_bench.vvp \
+LOGIC_VVP    := $(LOGIC_BUILD)/logic_bench.vvp \
                 $(LOGIC_BUILD)/logic_reset.vvp
 
 .PHONY: logic logic-bench logic-reset
 
 logic: $(LOGIC_VVP)
-
-# Model run by ngspice d_cosim (benches/include/logic_cosim.inc)
-$(LOGIC_BUILD)/bamvik_logic_cosim.vvp: $(LOGIC_COSIM) $(LOGIC_RTL)
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s bamvik_logic_cosim $(LOGIC_COSIM) $(LOGIC_RTL)
 
 $(LOGIC_BUILD)/logic_bench.vvp: $(LOGIC_RTL) benches/logic/logic_bench.sv
 	@mkdir -p $(@D)

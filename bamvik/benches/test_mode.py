@@ -1,11 +1,12 @@
 # ===========================================================================
 # test_mode.py  Stage-1 DAC step read through the test mode
 # ===========================================================================
+import subprocess
 import sys
 
 import numpy as np
 
-from bamvik import measure, results, spicerun, words
+from bamvik import measure, replay, results, spicerun
 
 PERIOD = 65.1e-9
 TCLOCK = 100e-9
@@ -14,8 +15,7 @@ LATENCY = 5
 LSB = 0.8 / 1024
 IDEAL_STEP = 256
 LEVELS = 8
-SCAN_BIT = 1.1e-9
-EDGE = 0.1e-9
+SCAN_START = 2e-9
 
 # ---------------------------------------------------------------------------
 # conversion plan
@@ -36,13 +36,16 @@ def plan():
 
 
 def scan_word(step):
-    """24-bit scan word {force_en[7:0], force_code[15:0]}, MSB first."""
+    """24-bit scan word {force_en[7:0], force_code[15:0]} as an integer."""
     if step is None:
-        return [0] * 24
+        return 0
     high, low = CODES[step]
-    force_en = [0] * 7 + [1]
-    force_code = [0] * 14 + [high, low]
-    return force_en + force_code
+    return (1 << 16) | (high << 1) | low
+
+
+def level_change(index):
+    """Input levels and scan loads change while stage 1 holds the sample before."""
+    return TCLOCK + (PREAMBLE + index - 1) * PERIOD + PERIOD / 2
 
 
 def pwl(points):
@@ -50,38 +53,25 @@ def pwl(points):
     return f"PWL({text})"
 
 
-def stimulus(steps, supply):
-    clock, data, update = [(0, 0)], [(0, 0)], [(0, 0)]
+def stimulus(steps):
     inp, inn = [(0, 0), (TCLOCK, 0.6)], [(0, 0), (TCLOCK, 0.6)]
+    loads = []
     for index, (step, vin) in enumerate(steps):
-        sample = PREAMBLE + index
-        start = TCLOCK + (sample - 1) * PERIOD + PERIOD / 2 + 1e-9
-
-        # input level changes while stage 1 holds the previous sample
+        start = level_change(index) + 1e-9
         inp += [(start, inp[-1][1]), (start + 1e-9, 0.6 + vin / 2)]
         inn += [(start, inn[-1][1]), (start + 1e-9, 0.6 - vin / 2)]
-
-        # shift the force word while stage 1 holds the previous sample
-        for bit, value in enumerate(scan_word(step)):
-            at = start + bit * SCAN_BIT
-            data += [(at, data[-1][1]), (at + EDGE, value * supply)]
-            clock += [(at + SCAN_BIT / 2, 0), (at + SCAN_BIT / 2 + EDGE, supply),
-                      (at + SCAN_BIT - EDGE, supply), (at + SCAN_BIT, 0)]
-        # The update lands before the clock edge where stage 1's force register
-        # loads for this sample.
-        at = TCLOCK + sample * PERIOD - 4e-9
-        update += [(at, 0), (at + EDGE, supply), (at + 1e-9, supply), (at + 1e-9 + EDGE, 0)]
-    return [pwl(points) for points in (clock, data, update, inp, inn)]
+        # The tester shifts for 24 ns and updates at 25 ns, before the clock
+        # edge where stage 1's force register loads for this sample.
+        loads.append((level_change(index) + SCAN_START, scan_word(step)))
+    return pwl(inp), pwl(inn), loads
 
 
-def body(steps, supply):
-    clock, data, update, inp, inn = stimulus(steps, supply)
+def body(steps, supply, vvp, plan_path, words_path):
+    inp, inn, _ = stimulus(steps)
     stop = TCLOCK + (PREAMBLE + len(steps) + LATENCY + 1) * PERIOD
     fe = " ".join(f"force_en{i}" for i in range(8))
     fc = " ".join(f"force_code{i}" for i in range(16))
     codes = " ".join(f"code{i}" for i in range(19))
-    backend = " ".join(f"backend{i}" for i in range(9))
-    dout = " ".join(f"dout{i}" for i in range(10))
     return f"""
 .param vdd={supply}
 * KLU at 1e-3, and a 10 Gohm shunt that carries the solver past the first
@@ -113,36 +103,84 @@ Rip    ip    vinp 50
 Vin    in    0 {inn}
 Rin    in    vinn 50
 Vrst   rst_n 0 PWL(0 0 {TCLOCK + PREAMBLE / 2 * PERIOD} 0 {TCLOCK + PREAMBLE / 2 * PERIOD + 1e-9} {supply})
-Vsclk  sclk  0 {clock}
-Vsin   sin   0 {data}
-Vsupd  supd  0 {update}
 
 Xadc vinp vinn vrefp vrefn vcm clk {fe}
 + {fc}
 + {codes} code_clk vdd 0 adc_core
-Xlogic {codes} code_clk rst_n sclk sin supd
-+ {dout} {backend} forced
-+ {fe} {fc} vddl 0 bamvik_logic_cosim_a
+Xlogic {codes} code_clk rst_n
++ {fe} {fc} vddl 0 test_mode_logic
+.model test_mode_core d_cosim simulation="ivlng" delay=200p
++ sim_args=["{vvp}" "+plan:{plan_path}" "+words:{words_path}"]
 
-.save {backend} forced
+.save vinp vinn code0 code1 code_clk force_en0 force_code0 force_code1
 .control
 tran 0.5n {stop:.6e}
-wrdata backend.txt {backend} forced
+wrdata stage1.txt vinp vinn code0 code1 code_clk force_en0 force_code0 force_code1
 .endc
 """
+
+
+# ---------------------------------------------------------------------------
+# checks of the run
+# ---------------------------------------------------------------------------
+def stage1_codes(time, data, supply, count):
+    """Stage-1 pair {hi, lo} taken at each falling code clock edge after the preamble."""
+    code0, code1, clock = data[:, 2], data[:, 3], data[:, 4]
+    edges = measure.crossings(time, clock, supply / 2, rising=False)
+    pairs = []
+    for index in range(count):
+        # stage 1 decides sample PREAMBLE + index in that period and the
+        # logic takes it at the falling edge at the end of its hold
+        due = TCLOCK + (PREAMBLE + index + 1) * PERIOD
+        edge = measure.next_edge(edges, due - PERIOD / 4)
+        if edge > due + PERIOD / 4:
+            raise measure.MeasureError(f"no stage-1 capture edge near {due * 1e9:.1f} ns")
+        high = np.interp(edge, time, code1) > supply / 2
+        low = np.interp(edge, time, code0) > supply / 2
+        pairs.append((int(high), int(low)))
+    return pairs
 
 
 def main():
     env = spicerun.environment()
     supply = float(env["SIGNOFF_VDD"])
+    folder = results.run_folder()
     steps = plan()
-    spicerun.run("test_mode", body(steps, supply), includes=(
+
+    # logic and tester for d_cosim
+    vvp = folder / "test_mode_cosim.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "test_mode_cosim",
+                            str(spicerun.ROOT / "benches/logic/test_mode_cosim.sv"),
+                            str(spicerun.ROOT / "rtl/bamvik_logic.sv")], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise measure.MeasureError(f"test-mode logic does not build: {build.stderr.strip()[:300]}")
+    _, _, loads = stimulus(steps)
+    plan_path, words_path = folder / "scan_plan.txt", folder / "logic_words.txt"
+    plan_path.write_text("".join(f"{round(at * 1e12)} {word:06x}\n" for at, word in loads))
+
+    log = spicerun.run("test_mode", body(steps, supply, vvp, plan_path, words_path), includes=(
         "spice/mdac1_core.spice", "spice/mdac.spice", "spice/subadc.spice",
-        "spice/flash.spice", "spice/adc_core.spice", "benches/include/logic_cosim.inc"))
-    time, bits = results.wrdata(results.run_folder() / "backend.txt", 10)
+        "spice/flash.spice", "spice/adc_core.spice", "benches/include/test_mode_cosim.inc"))
+    if "co-simulator input counts" in log or "co-simulator output counts" in log:
+        raise measure.MeasureError("d_cosim and the logic disagree on their ports")
+
+    # every scan word reached the logic
+    loaded = [line for line in words_path.read_text().splitlines() if line.startswith("# loaded")]
+    if len(loaded) != len(loads):
+        raise measure.MeasureError(f"the tester loaded {len(loaded)} of {len(loads)} scan words")
+
+    # the forced decisions reached stage 1's sub-ADC
+    time, data = results.wrdata(folder / "stage1.txt", 8)
+    pairs = stage1_codes(time, data, supply, len(steps))
+    for index, (step, _) in enumerate(steps):
+        if step is not None and pairs[index] != CODES[step]:
+            raise measure.MeasureError(f"conversion {index}: stage 1 decided {pairs[index]}, forced {CODES[step]}")
+
+    # words read half a period after the clock edge, once the pipeline is full
     first = TCLOCK + (PREAMBLE + LATENCY) * PERIOD + PERIOD / 2
-    backend = words.read_words(time, bits[:, :9], first, PERIOD, len(steps), supply)
-    forced = words.read_words(time, bits[:, 9:], first, PERIOD, len(steps), supply)
+    instants = [round((first + index * PERIOD) * 1e12) for index in range(len(steps))]
+    words = replay.words_at(replay.read_changes(words_path), instants)
+    backend, forced = words[:, 1], words[:, 2]
 
     expected = np.array([step is not None for step, _ in steps], dtype=int)
     if not np.array_equal(forced, expected):
@@ -155,6 +193,8 @@ def main():
     step_plus = float(np.mean(differences[1]))
     step_minus = float(np.mean(differences[-1]))
     print("backend: " + " ".join(str(word) for word in backend))
+    print("forced: " + " ".join(str(tag) for tag in forced))
+    print(f"forced_words = {int(forced.sum())}")
     print(f"dac_step_plus_lsb = {step_plus:.3f}")
     print(f"dac_step_minus_lsb = {step_minus:.3f}")
     print(f"dac_step_ideal_lsb = {IDEAL_STEP}")
