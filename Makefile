@@ -24,6 +24,8 @@ pytest:
 
 signoff: logic
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "--- bench minutes ---"; \
+	$(PYTHON) -m bamvik.bench_minutes build/signoff/bamvik || status=1; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 # ---------------------------------------------------------------------------

@@ -44,17 +44,19 @@ unless marked). The model and the drawn core are not built yet.
 | Stages 2 to 8 local loops        | >= 45 deg    | 66.7 deg  | 70.4 deg  | 65.6 deg  | 62.8 deg  | schematic, backend_loop                 |
 | Start-up                         | <= 5 us      | 0.75 us   | no figure | 0.78 us   | no figure | schematic, startup (sign-off run; the slow and fast runs stop during the ramp, see design notes 4.6) |
 | Comparator threshold error       | <= 50 mV     | 37.7 mV   | 13.7 mV*  | 14.2 mV*  | 43.2 mV   | schematic, comparator_offset, 10 samples (sign-off run at typical; * one run without mismatch) |
-| Sine code error (64 conversions) | <= 3 LSB     | 1.77 LSB  | 2.06 LSB  | 7.72 LSB (missed) | 6.34 LSB (missed) | transistors, converter_sine, sign-off run |
-| Power                            | <= 6 mW      | 3.79 mW   | -         | -         | -         | transistors, converter_sine             |
-| Test-mode DAC step               | <= 1 LSB     | -         | not built | -         | -         | needs the model                         |
+| Sine code error (64 conversions) | <= 3 LSB     | 1.76 LSB  | 2.06 LSB  | 7.72 LSB (missed) | 6.34 LSB (missed) | schematic, converter_sine; typical from the signoff sim of 23 December, the others from the previous sign-off run |
+| Power                            | <= 6 mW      | 3.79 mW   | -         | -         | -         | schematic, converter_sine, signoff sim of 23 December |
+| Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode, signoff sim of 23 December: 256.000 LSB each way against 256 ideal; the row compares with the model's step, which is not built |
 | Model gain agreement, DNL, INL   |              | not built |           |           |           | needs the model                         |
 | Logic bench failures             | 0            | 0         |           |           |           | RTL in Icarus, logic_bench              |
 | Logic unknown outputs after reset| 0            | 0         |           |           |           | RTL in Icarus, logic_reset              |
 | Logic slack and routing          |              | not built |           |           |           | needs the flow script                   |
 
-The sine figure at the typical corner comes from a run before the supply
-snubber and the longer start-up preset were added; the sign-off run of the
-final revision repeats it at every corner. Figure 1 shows that run.
+The sine bench records the stage codes and its post-processor runs the
+logic's RTL on them in Icarus; the test-mode bench runs the logic inside
+ngspice through d_cosim, because its force bits act on the converter.
+Figure 1 shows the typical-corner sine run of 23 December: the stimulus
+with the judged samples, the words with the fitted sine, and the error.
 
 ![64-conversion sine at the typical corner](doc/sine_typical.png)
 
@@ -68,7 +70,7 @@ sign-off command `signoff`.
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
 | `make sine` | converts the 64-conversion sine at the typical corner and prints the codes, the code error and the power |
-| `make test` | runs the measurement tests (pytest), then `signoff run signoff/bamvik.toml` whole, and prints `signoff/pending` |
+| `make test` | runs the measurement tests (pytest), then `signoff run signoff/bamvik.toml` whole, and prints each bench's minutes and `signoff/pending` |
 
 `make test` is what continuous integration runs (`.ci/run`). Longer sweeps
 outside it are `make switch-sweep` (switch resistance at the cold corner).
