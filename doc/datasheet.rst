@@ -95,7 +95,7 @@ comes from the schematic; the README carries the figures at every corner.
 =============================== ============ ============================
 Figure                          Typical      Bench
 =============================== ============ ============================
-Sine code error, 64 conversions 1.77 LSB     converter_sine
+Sine code error, 64 conversions 1.76 LSB     converter_sine
 Output codes reached            4 to 1019    converter_sine
 Power (supply and references)   3.79 mW      converter_sine
 Stage-1 OTA gain in the MDAC    82.8 dB      ota1_gain
@@ -107,7 +107,8 @@ Start-up after the supply ramp  0.76 us      startup
 .. figure:: sine_typical.png
 
    64-conversion sine at the typical corner (schematic, converter_sine,
-   the revision before the supply snubber and the longer preset).
+   signoff sim of 23 December): the stimulus with the judged samples, the
+   words with the fitted sine, and the error of each word.
 
 6. Blocks
 =========

@@ -160,9 +160,10 @@ sample at the typical corner.
 
 3.5 Icarus ports wider than 32 bits
 -----------------------------------
-ngspice's Icarus interface for d_cosim hangs on any port wider than 32 bits,
-so the cosimulation wrapper splits its 44-bit output into ports of 12 and
-32 bits, which d_cosim lists in the same order as one vector.
+ngspice's Icarus interface for d_cosim hangs on any port wider than 32 bits.
+The first cosimulation wrapper split its 44-bit output into ports of 12 and
+32 bits; the test-mode wrapper bridges 21 inputs and 24 outputs, each as one
+port.
 
 3.6 Operating points of capacitor-only nets
 -------------------------------------------
@@ -207,8 +208,19 @@ With the conversion logic in the run through d_cosim, the converter took
 it, 473 s against 230 s (typical corner, five runs sharing the machine).
 Removing the bridges of the backend and force outputs, or holding the code
 inputs constant, left about 6,500 time points, so the cost follows the
-cosimulation's events rather than any one bridge. It is accepted: the sine
-bench needs the logic in the loop.
+cosimulation's events rather than any one bridge. d_cosim cuts the analog
+step back to each output change of the logic, and the output register
+changes every period.
+
+In normal conversion the logic holds every force pin low and acts on
+nothing analog. The sine bench therefore ties the force pins low, records
+the stage codes and the code clock, and its post-processor runs the same
+RTL in Icarus on their mid-supply crossings (bamvik/replay.py). It also
+fails when a code bit is between the rails at the clock edge that takes it,
+when a read falls within 1 ns of an output change, and when the words lag
+the sampled input by more than 0.3 rad (a period is 0.69 rad). The
+test-mode bench keeps the logic in the loop, because its force bits act on
+the sub-ADCs, and bridges only those 24 bits (section 4.7).
 
 4.3 Supply-pin convergence
 --------------------------
@@ -223,7 +235,11 @@ near 1.5 GHz.
 4.4 Bench run times
 -------------------
 The run times of the benches at the typical corner on the schematic, with
-other runs sharing the machine, are listed below.
+other runs sharing the machine, are listed below. converter_sine took 61
+minutes with the logic cosimulated (eight runs sharing the machine) and
+35 minutes with the codes replayed (signoff sim of 23 December, one other
+run sharing); test_mode is timed at the slow corner, which is the only one
+it runs at (the same session, sharing with that sine run).
 
 ================== ============================================= =========
 Bench              Length                                        Time
@@ -234,8 +250,8 @@ mdac1_loop         two operating points, 16 AC runs              1.0 min
 backend_loop       eight operating points, 56 AC runs            1.1 min
 startup            16 periods from a 50 ns ramp                  6.5 min
 comparator_offset  24-clock search, each of 10 samples           1.1 min
-converter_sine     13 + 5 + 64 periods with the logic            61 min
-test_mode          52 periods with the logic, slow corner only   not timed yet
+converter_sine     13 + 5 + 64 periods, logic replayed after     35 min
+test_mode          52 periods with the logic, slow corner only   39 min
 logic_bench        3,703 samples in Icarus                       2 s
 switch_sweep       cold corner, outside CI                       1.8 min
 ================== ============================================= =========
@@ -262,7 +278,24 @@ until a longer ramp has been run at every corner.
 4.7 Test-mode bench
 -------------------
 The first run of test_mode (slow corner, in the second sign-off run) read
-the forced tag low on all 34 words, so the bench's scan loads did not reach
-the force register through the bridges. The bench stops there and prints no
-step. The cause is not found yet; the scan timing against the reset release
-and the bit order are the first suspects.
+the forced tag low on all 34 words. Its deck included the cosimulation
+netlist, whose d_cosim model named the logic as $ROOT/build/logic/...; only
+the decks that signoff runs itself have $ROOT expanded, so in this command
+bench ngspice loaded no logic and warned "mismatched XSPICE/co-simulator
+input counts: 24/0". Every bridge output then stayed low, and the run went
+on. The bench now builds its logic in its run folder, names it by its full
+path, and fails on that warning. It also fails unless the tester loaded
+every scan word and stage 1's code pins show the forced pattern at each
+edge that takes them.
+
+The scan tester moved into Icarus with the logic (benches/logic/
+test_mode_cosim.sv), so no scan edge crosses the bridge, and only the 24
+force bits are bridged back to the converter. The words are written by
+Icarus, which is where a tester reads them.
+
+With this bench, the run at the slow corner (signoff sim of 23 December,
+schematic) read the forced tag on all 32 forced words, and stage 1's code
+pins showed the forced pattern at every edge that takes them. Averaged over
+eight input levels across one LSB, backend moved by 256 LSB from D = 0 to
+D = +1 and by 256 LSB from D = 0 to D = -1, against 256 ideal. The row
+compares with the model's step, so it stays open until the model exists.

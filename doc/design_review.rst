@@ -29,7 +29,7 @@ The findings of the first review are listed below.
      - Eight 1.5-bit stages and a 2-bit flash; stage 8 is a floor stage.
      - logic_bench (every ideal stage-code set for codes 0 to 1023, over-range
        inputs); converter_sine reaches codes 0 and 1023.
-     - logic_bench: 0 failures in 2,503 samples (Icarus). converter_sine at the typical corner: codes 4 to 1019, code error 1.77 LSB (transistors, revision before the supply snubber); other corners in the sign-off run.
+     - logic_bench: 0 failures in 2,503 samples (Icarus). converter_sine at the typical corner: codes 4 to 1019, code error 1.76 LSB (schematic, signoff sim of 23 December); other corners in the sign-off run.
    * - R1
      - Open OTA outputs in sampling rail, so the next hold starts from a 1.3 V
        step and slews too long.
@@ -70,8 +70,11 @@ The findings of the first review are listed below.
        as D = 0; forced words tagged; the DAC step averaged over eight levels.
      - logic_bench (pattern 10, X on scan_in, scan load while converting);
        test_mode on transistors; a model bench with a planted step error.
-     - logic_bench: 0 failures. test_mode: written, its first run is the sign-off run at the slow corner; the row stays open until the model exists. The model bench is not
-       run yet: needs the model.
+     - logic_bench: 0 failures. test_mode at the slow corner (schematic,
+       signoff sim of 23 December): 32 forced words, all tagged, stage 1's
+       code pins forced at every edge; DAC step 256.000 LSB from D = 0 to +1
+       and to -1 against 256 ideal. The row and the model bench are not run
+       yet: needs the model.
    * - R6
      - Stage 8 drives only the flash, so its loop is lightly loaded.
      - serious
@@ -100,7 +103,7 @@ The findings of the first review are listed below.
      - A core-minute table; five periods of the assembled converter timed
        before the sine bench was written.
      - Timed runs recorded in the design notes; .ci/run within 120 minutes.
-     - Assembled converter timed before the sine bench (design notes, section 4); converter_sine took 61 minutes at the typical corner with eight runs sharing the machine, which puts the whole sign-off run near 100 minutes, over the 60-minute aim and within the 120-minute limit.
+     - Assembled converter timed before the sine bench (design notes, section 4). With the logic cosimulated, converter_sine took 61 minutes at the typical corner and the sign-off run 108 minutes. The sine bench now replays its recorded codes through the RTL after ngspice: 35 minutes at the typical corner, test_mode 39 minutes at the slow corner (signoff sim of 23 December, two runs sharing the machine). The sign-off run time of this revision is printed by .ci/run.
    * - R10
      - A loop sized for the settling row leaves the gain 0.15 % short at 30 ns,
        against the 0.05 % agreement row.
