@@ -239,7 +239,11 @@ other runs sharing the machine, are listed below. converter_sine took 61
 minutes with the logic cosimulated (eight runs sharing the machine) and
 35 minutes with the codes replayed (signoff sim of 23 December, one other
 run sharing); test_mode is timed at the slow corner, which is the only one
-it runs at (the same session, sharing with that sine run).
+it runs at (the same session, sharing with that sine run). In the sign-off
+run of 23 December (8 cores) the spec check took 51.6 minutes and the
+benches 234.6 core-minutes: the four sines 109.0 (37.2 the longest),
+test_mode 41.9, mdac1_settle 31.3 and startup 17.3. The longest runs begin
+only after the short benches, about 9 minutes in.
 
 ================== ============================================= =========
 Bench              Length                                        Time
@@ -299,3 +303,18 @@ pins showed the forced pattern at every edge that takes them. Averaged over
 eight input levels across one LSB, backend moved by 256 LSB from D = 0 to
 D = +1 and by 256 LSB from D = 0 to D = -1, against 256 ideal. The row
 compares with the model's step, so it stays open until the model exists.
+
+4.8 Sine bench during the ramp at the fast corner
+-------------------------------------------------
+In the sign-off run of 23 December the sine bench stopped with 'timestep
+too small' at sup1, 40.6 ns into the 50 ns supply ramp at the fast corner;
+with the logic cosimulated, the previous revision's run had passed there.
+A copy of that deck run to 41 ns failed at 28.4 ns, and the nodes that
+moved most in its last steps were the flash's output latches resolving
+while the supply rose, with steps of up to 0.5 ns. With a maximum step of
+0.1 ns the same copy ran through, and with 0.25 ns both the 50 ns ramp
+(to 70 ns) and a 200 ns ramp (to 230 ns, which had stopped at 100 ns) ran
+through at the fast corner. A maximum step of 0.25 ns over the whole run
+costs 2,598 time points against 1,927 for the ramp and five periods at the
+typical corner (35 % more), so it is not yet in the bench. The row stays
+open with the fast corner unmeasured.

@@ -103,7 +103,7 @@ The findings of the first review are listed below.
      - A core-minute table; five periods of the assembled converter timed
        before the sine bench was written.
      - Timed runs recorded in the design notes; .ci/run within 120 minutes.
-     - Assembled converter timed before the sine bench (design notes, section 4). With the logic cosimulated, converter_sine took 61 minutes at the typical corner and the sign-off run 108 minutes. The sine bench now replays its recorded codes through the RTL after ngspice: 35 minutes at the typical corner, test_mode 39 minutes at the slow corner (signoff sim of 23 December, two runs sharing the machine). The sign-off run time of this revision is printed by .ci/run.
+     - Assembled converter timed before the sine bench (design notes, section 4). With the logic cosimulated, converter_sine took 61 minutes at the typical corner and the sign-off run 108 minutes. The sine bench now replays its recorded codes through the RTL after ngspice: 35 minutes at the typical corner, test_mode 39 minutes at the slow corner (signoff sim of 23 December, two runs sharing the machine). The sign-off run of 23 December (.ci/run on a clean clone, 8 cores) took 55 minutes, its spec check 51.6 minutes, and its benches 234.6 core-minutes, of which the four sines took 109.0 and test_mode 41.9; that is within the 60-minute aim and over the 200 core-minutes that the plan allows before the model.
    * - R10
      - A loop sized for the settling row leaves the gain 0.15 % short at 30 ns,
        against the 0.05 % agreement row.

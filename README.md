@@ -30,9 +30,11 @@ The table below gives each row of the specification with its present figure.
 Every figure names the run that made it and whether it comes from the
 schematic, an extracted layout or the model.
 
-The figures below come from `signoff sim` runs of each bench on the
-schematic (design revision of 22 December, before the final sign-off run
-unless marked). The model and the drawn core are not built yet.
+The figures below come from the sign-off run of 23 December (`.ci/run` on a
+clean clone, schematic) unless marked; the stage-1 gain, settling, loop,
+start-up and comparator figures of that run equal those of the revision of
+22 December to the digits shown. The model and the drawn core are not built
+yet.
 
 | Row                              | Limit        | typical   | slow      | cold      | fast      | Source and run                          |
 |----------------------------------|--------------|-----------|-----------|-----------|-----------|-----------------------------------------|
@@ -44,9 +46,9 @@ unless marked). The model and the drawn core are not built yet.
 | Stages 2 to 8 local loops        | >= 45 deg    | 66.7 deg  | 70.4 deg  | 65.6 deg  | 62.8 deg  | schematic, backend_loop                 |
 | Start-up                         | <= 5 us      | 0.75 us   | no figure | 0.78 us   | no figure | schematic, startup (sign-off run; the slow and fast runs stop during the ramp, see design notes 4.6) |
 | Comparator threshold error       | <= 50 mV     | 37.7 mV   | 13.7 mV*  | 14.2 mV*  | 43.2 mV   | schematic, comparator_offset, 10 samples (sign-off run at typical; * one run without mismatch) |
-| Sine code error (64 conversions) | <= 3 LSB     | 1.76 LSB  | 2.06 LSB  | 7.72 LSB (missed) | 6.34 LSB (missed) | schematic, converter_sine; typical from the signoff sim of 23 December, the others from the previous sign-off run |
-| Power                            | <= 6 mW      | 3.79 mW   | -         | -         | -         | schematic, converter_sine, signoff sim of 23 December |
-| Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode, signoff sim of 23 December: 256.000 LSB each way against 256 ideal; the row compares with the model's step, which is not built |
+| Sine code error (64 conversions) | <= 3 LSB     | 1.76 LSB  | 2.24 LSB  | 7.73 LSB (missed) | no figure | schematic, converter_sine, sign-off run of 23 December; the fast run stopped during the supply ramp (design notes 4.8); the previous revision, with the logic cosimulated, read 6.34 LSB (missed) there |
+| Power                            | <= 6 mW      | 3.79 mW   | -         | -         | -         | schematic, converter_sine, sign-off run of 23 December |
+| Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode, sign-off run of 23 December: 256.000 LSB each way against 256 ideal; the row compares with the model's step, which is not built |
 | Model gain agreement, DNL, INL   |              | not built |           |           |           | needs the model                         |
 | Logic bench failures             | 0            | 0         |           |           |           | RTL in Icarus, logic_bench              |
 | Logic unknown outputs after reset| 0            | 0         |           |           |           | RTL in Icarus, logic_reset              |
