@@ -182,6 +182,20 @@ Two runs of the settling bench stopped with 'timestep too small' at the
 supply inductor 15 ns after a 20 ns ramp. A 50 ns ramp, as in the converter
 benches, runs through.
 
+3.8 Test-mode levels rounded in the deck
+----------------------------------------
+The test-mode bench spreads eight input levels over one LSB (98 uV apart)
+near +-Vref/4, but wrote its input sources with 0.1 mV resolution on each
+side. Read back at each sampling end from the sign-off run of 23 December,
+the levels were off by up to 0.075 LSB and only five of the eight were
+distinct, so the averaged DAC step rested on fewer levels than planned.
+The deck now keeps 0.1 uV, and the bench fails unless the input at every
+sampling end is its planned level within 0.01 LSB; it prints the largest
+difference. Its code pins now carry the same 5 fF loads (20 fF on the code
+clock) as in the sine bench. The stimulus with the judged samples, the
+sampled levels and the backend words are plotted by
+`python3 -m bamvik.plots test_mode FOLDER FILE`.
+
 4. Simulation time
 ==================
 
@@ -301,8 +315,12 @@ With this bench, the run at the slow corner (signoff sim of 23 December,
 schematic) read the forced tag on all 32 forced words, and stage 1's code
 pins showed the forced pattern at every edge that takes them. Averaged over
 eight input levels across one LSB, backend moved by 256 LSB from D = 0 to
-D = +1 and by 256 LSB from D = 0 to D = -1, against 256 ideal. The row
-compares with the model's step, so it stays open until the model exists.
+D = +1 and by 256 LSB from D = 0 to D = -1, against 256 ideal. That run
+and the sign-off run of 23 December still had the rounded levels of
+section 3.8; the rerun with the levels fixed (signoff sim of 23 December,
+slow corner, schematic, figure test_mode_slow.png) read the same steps with
+every sampled level within 0.0001 LSB of the plan. The row compares with
+the model's step, so it stays open until the model exists.
 
 4.8 Sine bench during the ramp at the fast corner
 -------------------------------------------------

@@ -71,9 +71,10 @@ The findings of the first review are listed below.
      - logic_bench (pattern 10, X on scan_in, scan load while converting);
        test_mode on transistors; a model bench with a planted step error.
      - logic_bench: 0 failures. test_mode at the slow corner (schematic,
-       signoff sim of 23 December): 32 forced words, all tagged, stage 1's
-       code pins forced at every edge; DAC step 256.000 LSB from D = 0 to +1
-       and to -1 against 256 ideal. The row and the model bench are not run
+       signoff sim of 23 December, after the input levels were fixed, design
+       notes 3.8): 32 forced words, all tagged, stage 1's code pins forced at
+       every edge, eight levels within 0.0001 LSB of the plan; DAC step
+       256.000 LSB from D = 0 to +1 and to -1 against 256 ideal. The row and the model bench are not run
        yet: needs the model.
    * - R6
      - Stage 8 drives only the flash, so its loop is lightly loaded.

@@ -49,8 +49,31 @@ def level_change(index):
 
 
 def pwl(points):
-    text = " ".join(f"{time * 1e9:.4f}n {value:.4f}" for time, value in points)
+    # The levels are 98 uV apart, so each value keeps 0.1 uV.
+    text = " ".join(f"{time * 1e9:.4f}n {value:.7f}" for time, value in points)
     return f"PWL({text})"
+
+
+def sample_ends(count):
+    """Instants where stage 1's sampling of each planned conversion ends."""
+    return np.array([TCLOCK + (PREAMBLE + index) * PERIOD + PERIOD / 2 for index in range(count)])
+
+
+def check_levels(time, vin, steps, tolerance=0.01):
+    """Fail unless the input at each sampling end is its planned level.
+
+    Returns the largest difference in LSB.
+    """
+    ends = sample_ends(len(steps))
+    if ends[-1] > time[-1]:
+        raise measure.MeasureError("the record ends before the last sample")
+    sampled = np.interp(ends, time, vin)
+    error = np.abs(sampled - np.array([level for _, level in steps])) / LSB
+    worst = int(np.argmax(error))
+    if error[worst] > tolerance:
+        raise measure.MeasureError(f"conversion {worst} sampled {sampled[worst] * 1e3:.4f} mV, "
+                                   f"planned {steps[worst][1] * 1e3:.4f} mV")
+    return float(error[worst])
 
 
 def stimulus(steps):
@@ -72,6 +95,9 @@ def body(steps, supply, vvp, plan_path, words_path):
     fe = " ".join(f"force_en{i}" for i in range(8))
     fc = " ".join(f"force_code{i}" for i in range(16))
     codes = " ".join(f"code{i}" for i in range(19))
+    # each code pin carries the logic's input and its wire, as in the sine bench
+    loads = "\n".join([f"Xcl{i} code{i} 0 cparasitic c=5f" for i in range(19)]
+                      + ["Xclc code_clk 0 cparasitic c=20f"])
     return f"""
 .param vdd={supply}
 * KLU at 1e-3, and a 10 Gohm shunt that carries the solver past the first
@@ -107,6 +133,7 @@ Vrst   rst_n 0 PWL(0 0 {TCLOCK + PREAMBLE / 2 * PERIOD} 0 {TCLOCK + PREAMBLE / 2
 Xadc vinp vinn vrefp vrefn vcm clk {fe}
 + {fc}
 + {codes} code_clk vdd 0 adc_core
+{loads}
 Xlogic {codes} code_clk rst_n
 + {fe} {fc} vddl 0 test_mode_logic
 .model test_mode_core d_cosim simulation="ivlng" delay=200p
@@ -171,6 +198,7 @@ def main():
 
     # the forced decisions reached stage 1's sub-ADC
     time, data = results.wrdata(folder / "stage1.txt", 8)
+    level_error = check_levels(time, data[:, 0] - data[:, 1], steps)
     pairs = stage1_codes(time, data, supply, len(steps))
     for index, (step, _) in enumerate(steps):
         if step is not None and pairs[index] != CODES[step]:
@@ -195,6 +223,7 @@ def main():
     print("backend: " + " ".join(str(word) for word in backend))
     print("forced: " + " ".join(str(tag) for tag in forced))
     print(f"forced_words = {int(forced.sum())}")
+    print(f"input_level_error_lsb = {level_error:.4f}")
     print(f"dac_step_plus_lsb = {step_plus:.3f}")
     print(f"dac_step_minus_lsb = {step_minus:.3f}")
     print(f"dac_step_ideal_lsb = {IDEAL_STEP}")

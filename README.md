@@ -48,7 +48,7 @@ yet.
 | Comparator threshold error       | <= 50 mV     | 37.7 mV   | 13.7 mV*  | 14.2 mV*  | 43.2 mV   | schematic, comparator_offset, 10 samples (sign-off run at typical; * one run without mismatch) |
 | Sine code error (64 conversions) | <= 3 LSB     | 1.76 LSB  | 2.24 LSB  | 7.73 LSB (missed) | no figure | schematic, converter_sine, sign-off run of 23 December; the fast run stopped during the supply ramp (design notes 4.8); the previous revision, with the logic cosimulated, read 6.34 LSB (missed) there |
 | Power                            | <= 6 mW      | 3.79 mW   | -         | -         | -         | schematic, converter_sine, sign-off run of 23 December |
-| Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode, sign-off run of 23 December: 256.000 LSB each way against 256 ideal; the row compares with the model's step, which is not built |
+| Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode, signoff sim of 23 December after the level fix (design notes 3.8): 256.000 LSB each way against 256 ideal, eight levels within 0.0001 LSB of the plan; the row compares with the model's step, which is not built |
 | Model gain agreement, DNL, INL   |              | not built |           |           |           | needs the model                         |
 | Logic bench failures             | 0            | 0         |           |           |           | RTL in Icarus, logic_bench              |
 | Logic unknown outputs after reset| 0            | 0         |           |           |           | RTL in Icarus, logic_reset              |
