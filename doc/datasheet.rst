@@ -71,8 +71,10 @@ ideal.
 4. Timing
 =========
 
-One period is 65.1 ns. The clock generator's figures on its own bench
-(1.5 pF on each main phase) are listed below.
+One period is 65.1 ns. The clock generator's figures are listed below. They
+come from a bench of the clock generator alone (1.5 pF on each main phase,
+schematic) run during its design in December; that bench is not kept in
+the repository and has not been rerun on this revision.
 
 =================================== ======== ======== ======== ===========
 Interval                            typical  cold     fast     bound
@@ -90,7 +92,8 @@ after the early phase has fixed the sampled charge.
 ==============
 
 The main figures at the typical corner are listed below. Every figure
-comes from the schematic; the README carries the figures at every corner.
+comes from the schematic, in the sign-off run of 23 December (.ci/run on a
+clean clone); the README carries the figures at every corner.
 
 =============================== ============ ============================
 Figure                          Typical      Bench
@@ -99,9 +102,9 @@ Sine code error, 64 conversions 1.76 LSB     converter_sine
 Output codes reached            4 to 1019    converter_sine
 Power (supply and references)   3.79 mW      converter_sine
 Stage-1 OTA gain in the MDAC    82.8 dB      ota1_gain
-Stage-1 settling error at 30 ns 0.25 LSB     mdac1_settle
+Stage-1 settling error at 30 ns 0.27 LSB     mdac1_settle
 Stage-1 loop margin             91.0 deg     mdac1_loop
-Start-up after the supply ramp  0.76 us      startup
+Start-up after the supply ramp  0.75 us      startup
 =============================== ============ ============================
 
 .. figure:: sine_typical.png
@@ -130,4 +133,5 @@ reference_ladder  rppd ladder, taps every 50 mV, decoupled             50 uA
 ================= ==================================================== ==========
 
 Currents are typical-corner figures from each block's own bench
-(schematic).
+(schematic), run during the blocks' design in December; those benches are
+not kept in the repository and have not been rerun on this revision.

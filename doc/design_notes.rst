@@ -3,8 +3,10 @@ Bamvik design notes
 ==========================
 
 Each design failure met while building the converter is kept here with its
-cause and its fix. Figures name the run that made them and come from the
-schematic unless a note says otherwise.
+cause and its fix. Every figure comes from the schematic. Where a note
+names no run, its figures come from the block's bench or a signoff sim run
+made while that fix was made, in December before the sign-off run of 23
+December; those run folders were not kept.
 
 1. Kit devices and models
 =========================

@@ -38,7 +38,7 @@ The findings of the first review are listed below.
      - mdac1_settle: alternating full-scale residues, one 1.25 times
        full-scale conversion followed by the opposite full scale, stage 2 as
        load.
-     - 0.25 LSB typical, 0.31 LSB slow, 0.29 LSB cold, 0.15 LSB fast (schematic); the over-range conversion is not judged, the one after it is.
+     - 0.27 LSB typical, 0.31 LSB slow, 0.43 LSB cold, 0.17 LSB fast (schematic, sign-off run of 23 December); the over-range conversion is not judged, the one after it is.
    * - R2
      - Mid-rail switches are nearly off at 1.08 V and -40 C.
      - serious
@@ -53,7 +53,7 @@ The findings of the first review are listed below.
      - serious
      - Output branches budgeted at 180 uA typical.
      - mdac1_settle at the cold corner.
-     - 0.29 LSB at the cold corner, 0.31 LSB at the slow corner (schematic).
+     - 0.43 LSB at the cold corner, 0.31 LSB at the slow corner (schematic, sign-off run of 23 December).
    * - R4
      - The switched-capacitor CMFB takes about 18 periods to converge from
        empty capacitors.
@@ -61,7 +61,7 @@ The findings of the first review are listed below.
      - The bias block's start-up detector holds every CMFB capacitor at its
        preset level until the bias has settled (pre, preb).
      - startup from a supply ramp; converter benches start from a ramp.
-     - 0.75 us typical and 0.78 us cold in the sign-off run (schematic); an earlier run gave 0.76 us slow. In the sign-off run the slow and fast start-up runs stopped during the supply ramp, so that row is open. Converter benches use a preamble of 13 periods (0.85 us) after a 50 ns ramp.
+     - 0.75 us typical and 0.78 us cold in the sign-off run of 23 December (schematic); an earlier run of 22 December gave 0.76 us slow. In the sign-off run the slow and fast start-up runs stopped during the supply ramp, so that row is open. These figures are bounded by the bench itself: it takes the final state as the mean of the last four of its 16 periods, so it cannot print more than 0.749 us (even stages) or 0.781 us (odd), and stages 4, 6 and 8 still move 3.6 mV a period at its end; the bench is to judge against a final state that it shows to be final. Converter benches use a preamble of 13 periods (0.85 us) after a 50 ns ramp.
    * - R5
      - One test-mode reading is quantized to the whole limit, and a scan load
        can change a decision inside a hold.
@@ -81,16 +81,16 @@ The findings of the first review are listed below.
      - serious
      - A dummy load equal to a floor stage's sampling capacitors on stage 8.
      - backend_loop prints every stage's margin.
-     - Stage 8 differential loop 82.3 deg at the typical corner; other
-       corners 80.8, 77.6 and 83.7 deg for the least stage at slow, cold and fast (schematic).
+     - Stage 8 differential loop 82.6 deg at the typical corner; other
+       corners 80.8, 77.6 and 83.7 deg for the least stage at slow, cold and fast (schematic, sign-off run of 23 December).
    * - R7
      - The gain row divides zero by zero at the output common mode.
      - minor
      - The bench takes the slope between two small-residue holds.
      - tests/test_gain_method.py runs the gain bench on an ideal 80 dB
        amplifier.
-     - 79.8 dB read (within 0.5 dB). ota1_gain 82.5 dB typical, 76.5 dB slow,
-       79.2 dB cold.
+     - 79.8 dB read (within 0.5 dB). ota1_gain 82.8 dB typical, 77.8 dB slow,
+       80.4 dB cold, 87.9 dB fast (schematic, sign-off run of 23 December).
    * - R8
      - The flash has no redundancy behind it.
      - minor
@@ -113,8 +113,9 @@ The findings of the first review are listed below.
        cold corners.
      - model_agreement; mdac1_settle prints its error as a share of the step.
      - model_agreement not run yet: needs the model. mdac1_settle share:
-       0.10 % typical, 0.13 % slow, 0.12 % cold, 0.06 % fast, against the
-       0.02 % planned; this is open.
+       0.11 % typical, 0.13 % slow, 0.18 % cold, 0.07 % fast (schematic,
+       sign-off run of 23 December), against the 0.02 % planned; this is
+       open.
    * - R11
      - D = 0 made from halves of Cs sets each transition by half a capacitor.
      - serious
@@ -154,8 +155,9 @@ cases. Each was checked with the shortest run that shows it.
        input common mode. comparator_offset drives each comparator at its own
        input common mode.
      - comparator_offset, 10 samples.
-     - Fixed. Worst error 32.2 mV at the typical corner (10 samples),
-       13.7, 14.2 and 25.7 mV at slow, cold and fast without mismatch.
+     - Fixed. Worst error 37.7 mV at the typical corner (10 samples,
+       sign-off run of 23 December), 13.7, 14.2 and 25.7 mV at slow, cold
+       and fast without mismatch (signoff sim of 23 December); schematic.
    * - S2
      - The DNL row never sees the Cs/Cf ratio error of the drawn core: 1 fF of
        routing on each Cf gives 0.51 LSB of DNL with every row met.
@@ -172,8 +174,9 @@ cases. Each was checked with the shortest run that shows it.
      - Every common-mode loop is measured in hold and in sampling, and the
        smaller margin is the figure.
      - mdac1_loop and backend_loop (double injection, both states).
-     - Handled. Typical corner: stage 1 107 deg in hold, 79 deg in
-       sampling; stages 2 to 8 at least 72 deg in sampling.
+     - Handled. Typical corner: stage 1 107 deg in hold, 80 deg in
+       sampling; stages 2 to 8 at least 81 deg in sampling (schematic,
+       sign-off run of 23 December).
    * - S4
      - The linearity model does not re-simulate stages 4 to 8 at the corner
        judged, although the floor OTAs move with the corner.

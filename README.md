@@ -44,8 +44,8 @@ yet.
 | Stage-1 local loops              | >= 45 deg    | 65.3 deg  | 68.5 deg  | 64.4 deg  | 62.1 deg  | schematic, mdac1_loop (CM in hold and sampling, boosters) |
 | Stages 2 to 8 loop margin        | >= 60 deg    | 82.6 deg  | 80.8 deg  | 77.6 deg  | 83.7 deg  | schematic, backend_loop                 |
 | Stages 2 to 8 local loops        | >= 45 deg    | 66.7 deg  | 70.4 deg  | 65.6 deg  | 62.8 deg  | schematic, backend_loop                 |
-| Start-up                         | <= 5 us      | 0.75 us   | no figure | 0.78 us   | no figure | schematic, startup (sign-off run; the slow and fast runs stop during the ramp, see design notes 4.6) |
-| Comparator threshold error       | <= 50 mV     | 37.7 mV   | 13.7 mV*  | 14.2 mV*  | 43.2 mV   | schematic, comparator_offset, 10 samples (sign-off run at typical; * one run without mismatch) |
+| Start-up                         | <= 5 us      | 0.75 us   | no figure | 0.78 us   | no figure | schematic, startup (sign-off run; the slow and fast runs stop during the ramp, see design notes 4.6); the bench cannot print more than 0.749 or 0.781 us, as its final state is the mean of its last four periods (review R4) |
+| Comparator threshold error       | <= 50 mV     | 37.7 mV   | 13.7 mV*  | 14.2 mV*  | 25.7 mV*  | schematic, comparator_offset, 10 samples (sign-off run at typical; * one run without mismatch, signoff sim of 23 December) |
 | Sine code error (64 conversions) | <= 3 LSB     | 1.76 LSB  | 2.24 LSB  | 7.73 LSB (missed) | no figure | schematic, converter_sine, sign-off run of 23 December; the fast run stopped during the supply ramp (design notes 4.8); the previous revision, with the logic cosimulated, read 6.34 LSB (missed) there |
 | Power                            | <= 6 mW      | 3.79 mW   | -         | -         | -         | schematic, converter_sine, sign-off run of 23 December |
 | Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode, signoff sim of 23 December after the level fix (design notes 3.8): 256.000 LSB each way against 256 ideal, eight levels within 0.0001 LSB of the plan; the row compares with the model's step, which is not built |
