@@ -21,9 +21,11 @@ XMb bot ckb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.36p as=0.36p pd=4.4u ps=4.4u
 
 * gate pull-down, cascoded
 * The cascode at vdd keeps the lower device within the supply while the
-* gate sits at vin + vdd.
+* gate sits at vin + vdd. XMk ties mid to vdd while the switch is on;
+* left floating, mid sank to 0.5 V cold and XMo1 saw 1.5 V drain-source.
 XMo1 gate vdd mid vss sg13_lv_nmos w=2u l=0.13u ad=0.36p as=0.36p pd=4.4u ps=4.4u
 XMo2 mid ckb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.36p as=0.36p pd=4.4u ps=4.4u
+XMk  mid ckb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.09p as=0.09p pd=1.36u ps=1.36u
 
 * boost path while on
 XMt gate pg top top sg13_lv_pmos w=4u l=0.13u ad=0.72p as=0.72p pd=8.4u ps=8.4u
