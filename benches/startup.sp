@@ -15,7 +15,7 @@ Bamvik start-up from a supply ramp
 * A 10 Gohm shunt on every node lets the solver through the first clock edges
 * after the ramp, where nets of unpowered kit cells left the matrix singular
 * at the slow and cold corners; it draws at most 0.1 nA.
-.option method=gear reltol=1e-3 klu rshunt=1e10
+.option method=gear reltol=1e-3 klu rshunt=1e10 cshunt=1e-16
 
 .param period=65.1n
 .param ramp=50n

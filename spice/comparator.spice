@@ -42,4 +42,7 @@ xwxl   xl   vss cparasitic c=2f
 xwxr   xr   vss cparasitic c=2f
 xwop   outp vss cparasitic c=2f
 xwon   outn vss cparasitic c=2f
+* 2 fF more on outp gives the output latch a defined state at power-up,
+* so that it never sits at its metastable point while the supply ramps.
+xwup   outp vss cparasitic c=2f
 .ends comparator

@@ -102,7 +102,7 @@ def body(steps, supply, vvp, plan_path, words_path):
 .param vdd={supply}
 * KLU at 1e-3, and a 10 Gohm shunt that carries the solver past the first
 * clock edges after the ramp, as in the sine bench.
-.option method=gear reltol=1e-3 klu rshunt=1e10
+.option method=gear reltol=1e-3 klu rshunt=1e10 cshunt=1e-16
 * Each pin has 1 pF of package capacitance between its trace and bond wire,
 * which also gives the inductor's node a capacitance for the solver.
 Vsup   sup   0 PWL(0 0 100n {supply})
