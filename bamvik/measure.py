@@ -167,3 +167,27 @@ def decision(high, low):
     if not high and not low:
         return -1
     return 0
+
+
+# ---------------------------------------------------------------------------
+# final state
+# ---------------------------------------------------------------------------
+STILL_PERIODS = 4
+SLOPE_PERIODS = 8
+
+
+def still(values, step):
+    """Largest change a period over the last periods, once they show a stopped series.
+
+    Fails when any of the last STILL_PERIODS changes exceeds step, or when a
+    straight line through the last SLOPE_PERIODS values rises or falls by more
+    than step / 2 a period: a drift under the bound still adds up.
+    """
+    values = _finite_array(values, "values", minimum=SLOPE_PERIODS + 1)
+    changes = np.abs(np.diff(values[-STILL_PERIODS - 1:]))
+    if changes.max() > step:
+        raise MeasureError(f"still moving: {changes.max():.3g} a period against {step:.3g}")
+    slope = np.polyfit(np.arange(SLOPE_PERIODS), values[-SLOPE_PERIODS:], 1)[0]
+    if abs(slope) > step / 2:
+        raise MeasureError(f"residual slope {slope:.3g} a period against {step / 2:.3g}")
+    return float(changes.max())

@@ -33,7 +33,7 @@ Bamvik converter, 64-conversion sine at one corner
 * A 10 Gohm shunt on every node lets the solver through the first clock edges
 * after the ramp, where nets of unpowered kit cells left the matrix singular
 * at the slow and cold corners; it draws at most 0.1 nA.
-.option method=gear reltol=1e-3 klu rshunt=1e10
+.option method=gear reltol=1e-3 klu rshunt=1e10 cshunt=1e-16
 
 * ---------------------------------------------------------------------------
 * bench sources
@@ -107,7 +107,9 @@ Xclc  code_clk 0 cparasitic c=20f
 
 .save code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13
 + code14 code15 code16 code17 code18 code_clk rst_n vinp vinn
-.save i(Vsup) i(Vrp) i(Vrn) i(Vcm)
+.save i(Vsup) i(Vrp) i(Vrn) i(Vcm) v(xadc.p1)
+.save v(xadc.o1p) v(xadc.o1n) v(xadc.o2p) v(xadc.o2n) v(xadc.o3p) v(xadc.o3n) v(xadc.o4p) v(xadc.o4n)
++ v(xadc.o5p) v(xadc.o5n) v(xadc.o6p) v(xadc.o6n) v(xadc.o7p) v(xadc.o7n) v(xadc.o8p) v(xadc.o8n)
 .control
 tran 0.5n $&tstop
 meas tran isup avg i(Vsup) from=$&preamble to=$&tstop
@@ -121,5 +123,6 @@ echo "read_period_s = $&period"
 echo "supply_v = $&vdd"
 wrdata codes.txt code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code_clk rst_n
 wrdata inputs.txt vinp vinn
+wrdata stages.txt v(xadc.p1) v(xadc.o1p) v(xadc.o1n) v(xadc.o2p) v(xadc.o2n) v(xadc.o3p) v(xadc.o3n) v(xadc.o4p) v(xadc.o4n) v(xadc.o5p) v(xadc.o5n) v(xadc.o6p) v(xadc.o6n) v(xadc.o7p) v(xadc.o7n) v(xadc.o8p) v(xadc.o8n)
 .endc
 .end

@@ -238,3 +238,24 @@ def test_wrdata_rejects_wrong_columns_and_garbage(tmp_path):
     bad.write_text("0 1 0 x\n")
     with pytest.raises(measure.MeasureError):
         results.wrdata(bad, 2)
+
+
+# ---------------------------------------------------------------------------
+# final state
+# ---------------------------------------------------------------------------
+def test_still_passes_a_settled_series():
+    values = 0.55 - 0.08 * 0.5 ** np.arange(30)
+    assert measure.still(values, 0.5e-3) < 0.5e-3
+
+
+def test_still_fails_a_series_that_is_still_settling():
+    # ratio 0.8 a period, 3.6 mV a period at the end, as the backend common mode did
+    values = 0.55 - 0.0144 * 0.8 ** np.arange(-16, 0)[::-1]
+    with pytest.raises(measure.MeasureError, match="still moving"):
+        measure.still(values, 0.5e-3)
+
+
+def test_still_fails_a_slow_drift_under_the_step_bound():
+    values = 0.55 + 0.4e-3 * np.arange(20)
+    with pytest.raises(measure.MeasureError, match="residual slope"):
+        measure.still(values, 0.5e-3)

@@ -11,6 +11,7 @@ CONVERSIONS = 64
 CYCLES = 7
 LATENCY = 5
 LSB = 0.8 / 1024
+CM_STEP_V = 0.5e-3
 
 
 def read_codes(folder):
@@ -38,8 +39,32 @@ def sampled_input(folder):
     return np.interp(instants, time, inputs[:, 0] - inputs[:, 1]) / LSB, instants
 
 
+def preamble_step(folder):
+    """Largest change a period of any stage's output common mode before the first sample.
+
+    Each stage is read 0.5 ns before the end of its hold, over the periods that
+    precede the first judged sample; the read fails unless they show a final state.
+    """
+    found = results.figures(folder / "run.log")
+    first, period, supply = results.need(found, "read_first_s", "read_period_s", "supply_v")
+    time, data = results.wrdata(folder / "stages.txt", 17)
+    first_sample = first - LATENCY * period
+    ends = measure.crossings(time, data[:, 0], supply / 2, rising=False)
+    worst = 0.0
+    for stage in range(1, 9):
+        reads = ends - 0.5e-9 if stage % 2 == 0 else ends + period / 2 - 0.5e-9
+        reads = reads[reads < first_sample]
+        common = np.interp(reads, time, (data[:, 2 * stage - 1] + data[:, 2 * stage]) / 2)
+        try:
+            worst = max(worst, measure.still(common, CM_STEP_V))
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"stage {stage} before the first sample: {error}") from None
+    return worst
+
+
 def main():
     folder = results.run_folder()
+    step = preamble_step(folder)
     codes, forced, checked = read_codes(folder)
     if forced.any():
         raise measure.MeasureError("words tagged as forced in a normal conversion")
@@ -56,6 +81,7 @@ def main():
                                    f"amplitude {amplitude:.1f} against {input_amplitude:.1f} LSB")
     print("codes: " + " ".join(str(code) for code in codes))
     print(f"captured_edges = {checked}")
+    print(f"preamble_step_mv = {step * 1e3:.3f}")
     print(f"code_min = {codes.min()}")
     print(f"code_max = {codes.max()}")
     print(f"fit_amplitude_lsb = {amplitude:.3f}")

@@ -8,18 +8,21 @@ import numpy as np
 from bamvik import measure, results
 
 TOLERANCE = 0.02
-FINAL_PERIODS = 4
+CM_STEP_V = 0.5e-3
+CURRENT_STEP = 1e-3
 
 
-def settle_time(instants, values, tolerance):
+def settle_time(instants, values, step):
     """First instant after which every value stays within tolerance of the final one."""
-    final = np.mean(values[-FINAL_PERIODS:])
-    outside = np.nonzero(np.abs(values - final) > tolerance * abs(final))[0]
+    try:
+        last_step = measure.still(values, step)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"final state not reached: {error}") from None
+    final = float(values[-1])
+    outside = np.nonzero(np.abs(values - final) > TOLERANCE * abs(final))[0]
     if outside.size == 0:
-        return float(instants[0]), final
-    if outside[-1] >= len(values) - FINAL_PERIODS:
-        raise measure.MeasureError("still moving at the end of the run")
-    return float(instants[outside[-1] + 1]), final
+        return float(instants[0]), final, last_step
+    return float(instants[outside[-1] + 1]), final, last_step
 
 
 def main():
@@ -30,27 +33,32 @@ def main():
     current, p1 = data[:, 0], data[:, 1]
     ends = measure.crossings(time, p1, supply / 2, rising=False)
     ends = ends[ends > ramp_end + period]
-    if ends.size < 2 * FINAL_PERIODS:
-        raise measure.MeasureError("too few clock periods after the ramp")
+    if ends.size < measure.SLOPE_PERIODS + 2:
+        raise measure.MeasureError(f"{ends.size} clock periods after the ramp, too few to show a final state")
 
     # supply current, averaged over each period
     averages = []
     for start, stop in zip(ends[:-1], ends[1:]):
         window = (time >= start) & (time < stop)
         averages.append(np.trapezoid(current[window], time[window]) / (stop - start))
-    worst, _ = settle_time(ends[1:], np.abs(np.array(averages)), TOLERANCE)
+    averages = np.abs(np.array(averages))
+    worst, final_current, _ = settle_time(ends[1:], averages, CURRENT_STEP * averages[-1])
     print(f"bias_settle_us = {(worst - ramp_end) * 1e6:.3f}")
+    print(f"final_current_ma = {final_current * 1e3:.4f}")
 
     # each stage's output common mode at the end of its hold, 0.5 ns before its phase falls
+    steps = []
     for stage in range(1, 9):
         outp, outn = data[:, 2 * stage], data[:, 2 * stage + 1]
         reads = ends - 0.5e-9 if stage % 2 == 0 else ends + period / 2 - 0.5e-9
         reads = reads[reads < time[-1]]
         common = np.interp(reads, time, (outp + outn) / 2)
-        when, final = settle_time(reads, common, TOLERANCE)
+        when, final, last_step = settle_time(reads, common, CM_STEP_V)
+        steps.append(last_step)
         print(f"stage{stage}_cm_v = {final:.4f}")
         print(f"stage{stage}_settle_us = {(when - ramp_end) * 1e6:.3f}")
         worst = max(worst, when)
+    print(f"final_step_mv = {max(steps) * 1e3:.3f}")
     print(f"settle_us = {(worst - ramp_end) * 1e6:.3f}")
 
 
