@@ -119,6 +119,21 @@ change it, so the taps are not the cause. A dummy device on each input gate
 driven by the clock would cancel the channel charge. This is open; the row
 limit is 50 mV.
 
+2.9 Bootstrapped switch pull-down
+---------------------------------
+While the switch was on, the node between the two pull-down devices
+floated, and at the cold corner it sank to about 0.5 V, so the upper device
+saw 1.19 V drain-source with a 0.9 V input, above the 1.08 V supply. The
+review of the first landed converter (design review table, case D9) had
+read 1.47 to 1.52 V there with an over-range input. A 0.5 um PMOS
+driven by the switch's complement clock now ties that node to vdd while the
+switch is on. bootstrap_stress (signoff sim of 23 December, schematic)
+reads at most the supply, within 1 %, across any device's gate-source,
+gate-drain and drain-source in the held phases at every corner, against
+1.19 V cold before the change. At the turn-off edge the upper device still
+sees 1.53 to 1.59 V for about 100 ps, while its gate discharges through it.
+The bench prints that peak as edge_v and does not gate it.
+
 3. Benches
 ==========
 
@@ -336,5 +351,20 @@ while the supply rose, with steps of up to 0.5 ns. With a maximum step of
 (to 70 ns) and a 200 ns ramp (to 230 ns, which had stopped at 100 ns) ran
 through at the fast corner. A maximum step of 0.25 ns over the whole run
 costs 2,598 time points against 1,927 for the ramp and five periods at the
-typical corner (35 % more), so it is not yet in the bench. The row stays
-open with the fast corner unmeasured.
+typical corner (35 % more), so it was not taken.
+
+The clock input is low during the ramp, so p1b and p2 are high and every
+comparator evaluates while the supply rises. With equal inputs each latch
+sits near its metastable point and resolves somewhere in the ramp, and at
+the cold corner the bias then starts 10 ns after it, with the backend bias
+nodes moving 0.14 V in under 1 ns. Newton failed at those events with steps
+of 0.5 ns. Two changes carry every corner through. Each comparator's output
+latch has 2 fF more on outp, which gives it a defined state at power-up,
+and the converter benches set cshunt = 1e-16, a 0.1 fF capacitor on every
+node, which keeps the matrix away from singular at high-impedance nodes.
+In trial runs (the start-up bench to one or two periods and the sine bench
+to 120 ns, signoff sim of 23 December) the latch change alone still stopped
+two of six runs (start-up and sine at the cold corner), the shunt alone one
+of five (sine at the fast corner), and both together ran all eight, both
+benches at every corner. The shunt costs 5 % more time
+points in the ramp (815 against 776 at the fast corner).
