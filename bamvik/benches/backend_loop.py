@@ -20,8 +20,10 @@ STAGES = [
 def stage_deck(dut, ota, load, detector, state, supply):
     mine = loops.PHASES[state]
     other = loops.PHASES[loops.OTHER[state]]
-    lines, _ = loops.probed_mdac(MDAC, dut, "Xota", "dut")
-    text = "\n".join(loops.probed_ota(ota, "dut")) + "\n" + "\n".join(lines) + "\n"
+    cells = loops.netlist()
+    text_all = cells + "\n" + loops.project_file(MDAC)
+    lines, instance = loops.probed_mdac(text_all, dut, ota, "dut")
+    text = "\n".join(loops.probed_ota(cells, ota, "dut")) + "\n" + "\n".join(lines) + "\n"
     text += loops.sources(supply)
     text += f"Xdut vip vin op on vrefp vrefn vcmi t3 ib1 pre preb {mine} vdd 0 {dut}_dut\n"
     if load == "dummy":
@@ -30,14 +32,14 @@ def stage_deck(dut, ota, load, detector, state, supply):
                         for side in "pn" for unit in (0, 1))
     else:
         load_ota = {"mdac3": "ota_backend_half", "mdac_floor": "ota_backend_floor"}[load]
-        load_lines, _ = loops.probed_mdac(MDAC, load, "Xota", "load", probe=False)
-        text += "\n".join(loops.probed_ota(load_ota, "load")) + "\n" + "\n".join(load_lines) + "\n"
+        load_lines, _ = loops.probed_mdac(text_all, load, load_ota, "load", probe=False)
+        text += "\n".join(loops.probed_ota(cells, load_ota, "load")) + "\n" + "\n".join(load_lines) + "\n"
         text += f"Xload op on o2p o2n vrefp vrefn vcmi t3 ib2 pre preb {other} vdd 0 {load}_load\n"
     if detector == "flash":
         text += "Xdet op on t3 t3 t5 t1 lo f0 f1 f2 vdd 0 flash\n"
     else:
         text += ("Xdet op on t4 t2 lo lo lo lo lo h l a b c d e f vdd 0 subadc\n")
-    probes = loops.probes("xdut", "xota", ota)
+    probes = loops.probes("xdut", instance.lower(), ota)
     if state == "hold":
         probes["diff"] = loops.differential("xdut", "op", "on")
     return text, probes

@@ -9,11 +9,11 @@
 # act below about 100 kHz, far under every loop's crossover. They are kept
 # low enough that junction leakage of a few nA moves no node by more than
 # tens of mV.
-import numpy as np
+import os
 
-from bamvik import measure, spicerun
-from bamvik.loop import (add_lines, middlebrook, rename_subckt, replace_model, replace_node,
-                         subckt)
+from bamvik import measure
+from bamvik.loop import (add_lines, devices_on, instances_of, middlebrook, netlist_text,
+                         pin_nets, rename_subckt, replace_model, replace_node, subckt)
 from bamvik.spicerun import ROOT
 
 KEEP = "1e8"
@@ -22,27 +22,31 @@ KEEP_CM = "1e7"
 # OTA internals the probes need: CMFB node, its DC reference, the devices it
 # controls, and each booster's output with the cascode that it drives
 OTAS = {
-    "ota_stage1": dict(file="spice/ota_stage1.spice", cmfb="vcmfb", ref="vcmref",
-                       controlled=["XMPCP", "XMPCN"],
+    "ota_stage1": dict(cmfb="vcmfb", ref="vcmref", controlled=["XMPCP", "XMPCN"],
                        boosters={"booster_n": ("gnp", "XMCNP"), "booster_p": ("gpp", "XMCPP")}),
-    "ota_stage2": dict(file="spice/ota_stage2.spice", cmfb="vcmfb", ref="vcmref",
-                       controlled=["XMPCP", "XMPCN"],
+    "ota_stage2": dict(cmfb="vcmfb", ref="vcmref", controlled=["XMPCP", "XMPCN"],
                        boosters={"booster_n": ("gnp", "XMCNP"), "booster_p": ("gpp", "XMCPP")}),
-    "ota_backend_half": dict(file="spice/ota_backend.spice", cmfb="cmfb", ref="vbn",
-                             controlled=["XM3", "XM4"], boosters={}),
-    "ota_backend_floor": dict(file="spice/ota_backend.spice", cmfb="cmfb", ref="vbn",
-                              controlled=["XM3", "XM4"], boosters={}),
+    "ota_backend_half": dict(cmfb="cmfb", ref="vbn", controlled=["XM3", "XM4"], boosters={}),
+    "ota_backend_floor": dict(cmfb="cmfb", ref="vbn", controlled=["XM3", "XM4"], boosters={}),
 }
 
 
-def read(path):
+def netlist():
+    """The cells as the sign-off command hands them to this run, schematic or drawn."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise measure.MeasureError("SIGNOFF_NETLIST is not set")
+    return netlist_text(path)
+
+
+def project_file(path):
     return (ROOT / path).read_text()
 
 
-def probed_ota(name, tag):
+def probed_ota(text, name, tag):
     """OTA copy with probes at the CMFB gate and at each booster output."""
     info = OTAS[name]
-    lines = rename_subckt(subckt(read(info["file"]), name), f"{name}_{tag}")
+    lines = rename_subckt(subckt(text, name), f"{name}_{tag}")
     for device in info["controlled"]:
         lines = replace_node(lines, device, info["cmfb"], "probe_cmg")
     extra = [f"Vzc probe_cmg {info['cmfb']} DC 0 AC 0",
@@ -55,25 +59,40 @@ def probed_ota(name, tag):
     return add_lines(lines, extra)
 
 
-def probed_mdac(file, name, ota_instance, tag, probe=True):
-    """MDAC copy with keepers, the probed OTA and differential output probes."""
-    lines = rename_subckt(subckt(read(file), name), f"{name}_{tag}")
-    ota_line = next(line for line in lines if line.split()[0].lower() == ota_instance.lower())
-    fields = ota_line.split()
-    sum_p, sum_n, out_p, out_n = fields[1:5]
-    ota = fields[-1]
-    lines = replace_model(lines, ota_instance, f"{ota}_{tag}")
+def break_points(text, name, ota):
+    """The OTA instance in MDAC `name` and its summing and output nets, by connectivity.
+
+    Each output net must also reach a device other than the OTA (the
+    feedback switch), or breaking it would open no loop.
+    """
+    instance, nets = pin_nets(text, name, ota, ["vinp", "vinn", "voutp", "voutn"])
+    lines = subckt(text, name)
+    for pin in ("voutp", "voutn"):
+        others = [device for device in devices_on(lines, nets[pin]) if device != instance]
+        if not others:
+            raise measure.MeasureError(f"{name}: the OTA's {pin} net {nets[pin]} reaches nothing else")
+    return instance, nets
+
+
+def probed_mdac(text, name, ota, tag, probe=True):
+    """MDAC copy with keepers, the probed OTA and differential output probes.
+
+    Returns the lines and the OTA's instance name in the copy.
+    """
+    instance, nets = break_points(text, name, ota)
+    sum_p, sum_n, out_p, out_n = (nets[pin] for pin in ("vinp", "vinn", "voutp", "voutn"))
+    lines = rename_subckt(subckt(text, name), f"{name}_{tag}")
+    lines = replace_model(lines, instance, f"{ota}_{tag}")
     extra = [f"Rks1 {sum_p} vcmi {KEEP_CM}", f"Rks2 {sum_n} vcmi {KEEP_CM}"]
-    for line in lines:
-        parts = line.split()
-        if len(parts) >= 4 and parts[3].lower() == "cap_cmim" and parts[1] in (sum_p, sum_n):
-            extra.append(f"Rk{parts[0]} {parts[1]} {parts[2]} {KEEP}")
+    for capacitor, nodes in instances_of(lines, "cap_cmim"):
+        if nodes[0] in (sum_p, sum_n) or nodes[1] in (sum_p, sum_n):
+            extra.append(f"Rk{capacitor} {nodes[0]} {nodes[1]} {KEEP}")
     if probe:
-        lines = replace_node(lines, ota_instance, out_p, "probe_xp")
-        lines = replace_node(lines, ota_instance, out_n, "probe_xn")
+        lines = replace_node(lines, instance, out_p, "probe_xp")
+        lines = replace_node(lines, instance, out_n, "probe_xn")
         extra += [f"Vzp {out_p} probe_xp DC 0 AC 0", f"Vzn {out_n} probe_xn DC 0 AC 0 180",
                   "Izp 0 probe_xp AC 0", "Izn 0 probe_xn AC 0 180"]
-    return add_lines(lines, extra), ota
+    return add_lines(lines, extra), instance
 
 
 # ---------------------------------------------------------------------------

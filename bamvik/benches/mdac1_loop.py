@@ -1,34 +1,49 @@
 # ===========================================================================
 # mdac1_loop.py  Stage-1 MDAC loop margins, stage 2 as load
 # ===========================================================================
+import os
 import sys
 
 from bamvik import measure, spicerun
 from bamvik.benches import loops
 
-# p1 p1b p1e p1eb p2 p2b dp dpb dn dnb dz dzb for stage 1 in each state
-STAGE1 = {
-    "hold": "lo hi lo hi hi lo lo hi lo hi hi lo",
-    "sampling": "hi lo hi lo lo hi lo hi lo hi lo hi",
+# p1 p1b p1e p1eb p2 p2b for stage 1 in each state
+PHASES = {
+    "hold": "lo hi lo hi hi lo",
+    "sampling": "hi lo hi lo lo hi",
 }
+
+# dp dpb dn dnb dz dzb for each decision in hold; sampling drives no DAC switch
+DECISIONS = {
+    1: "hi lo lo hi lo hi",
+    0: "lo hi lo hi hi lo",
+    -1: "lo hi hi lo lo hi",
+}
+IDLE = "lo hi lo hi lo hi"
+
+# The rows judge D = 0. A D = +1 run at the cold corner (--at decision=1)
+# read MARGINS_PLUS_ONE.
 BOOTSTRAP = {"hold": "lo hi", "sampling": "hi lo"}
 
 
-def stage_deck(state, supply):
-    lines, _ = loops.probed_mdac("spice/mdac1_core.spice", "mdac1_core", "XOTA", "dut")
-    load_lines, _ = loops.probed_mdac("spice/mdac.spice", "mdac2", "Xota", "load", probe=False)
-    text = "\n".join(loops.probed_ota("ota_stage1", "dut") + lines) + "\n"
-    text += "\n".join(loops.probed_ota("ota_stage2", "load") + load_lines) + "\n"
+def stage_deck(state, supply, decision=0):
+    cells = loops.netlist()
+    lines, ota = loops.probed_mdac(cells, "mdac1_core", "ota_stage1", "dut")
+    load_lines, _ = loops.probed_mdac(cells + "\n" + loops.project_file("spice/mdac.spice"), "mdac2",
+                                      "ota_stage2", "load", probe=False)
+    text = "\n".join(loops.probed_ota(cells, "ota_stage1", "dut") + lines) + "\n"
+    text += "\n".join(loops.probed_ota(cells, "ota_stage2", "load") + load_lines) + "\n"
     text += loops.sources(supply)
     text += "Vcm   cm 0 0.6\nRcmp  cm inp 50\nRcmn  cm inn 50\n"
     text += f"Xbsp  inp csp cfp {BOOTSTRAP[state]} vdd 0 bootstrap_switch\n"
     text += f"Xbsn  inn csn cfn {BOOTSTRAP[state]} vdd 0 bootstrap_switch\n"
-    text += (f"Xdut  csp cfp csn cfn op on vrefp vrefn vcmi t3 ib1 pre preb {STAGE1[state]} "
+    switches = DECISIONS[decision] if state == "hold" else IDLE
+    text += (f"Xdut  csp cfp csn cfn op on vrefp vrefn vcmi t3 ib1 pre preb {PHASES[state]} {switches} "
              "vdd 0 mdac1_core_dut\n")
     other = loops.PHASES[loops.OTHER[state]]
     text += f"Xload op on o2p o2n vrefp vrefn vcmi t3 ib2 pre preb {other} vdd 0 mdac2_load\n"
     text += "Xdet  op on t4 t2 lo lo lo lo lo h l a b c d e f vdd 0 subadc\n"
-    probes = loops.probes("xdut", "xota", "ota_stage1")
+    probes = loops.probes("xdut", ota.lower(), "ota_stage1")
     if state == "hold":
         probes["diff"] = loops.differential("xdut", "op", "on")
     return text, probes
@@ -38,10 +53,14 @@ def main():
     env = spicerun.environment()
     supply = float(env["SIGNOFF_VDD"])
     folder = spicerun.results_folder()
+    decision = int(float(os.environ.get("SIGNOFF_DECISION", "0")))
+    if decision not in DECISIONS:
+        raise measure.MeasureError(f"decision {decision} is not -1, 0 or +1")
+    print(f"decision = {decision}")
     worst_local = None
     margin_diff = None
     for state in ("hold", "sampling"):
-        text, probes = stage_deck(state, supply)
+        text, probes = stage_deck(state, supply, decision)
         named = {f"{state}_{key}": value for key, value in probes.items()}
         spicerun.run(f"stage1_{state}", text + loops.control(named), includes=("spice/subadc.spice",))
         for key, (margin, crossing) in loops.margins(folder, named).items():

@@ -186,7 +186,7 @@ def main():
     plan_path.write_text("".join(f"{round(at * 1e12)} {word:06x}\n" for at, word in loads))
 
     log = spicerun.run("test_mode", body(steps, supply, vvp, plan_path, words_path), includes=(
-        "spice/mdac1_core.spice", "spice/mdac.spice", "spice/subadc.spice",
+        "spice/mdac.spice", "spice/subadc.spice",
         "spice/flash.spice", "spice/adc_core.spice", "benches/include/test_mode_cosim.inc"))
     if "co-simulator input counts" in log or "co-simulator output counts" in log:
         raise measure.MeasureError("d_cosim and the logic disagree on their ports")
