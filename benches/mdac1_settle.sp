@@ -2,36 +2,35 @@ Bamvik stage-1 residue settling, worst-case input, stage 2 as load
 * ===========================================================================
 * mdac1_settle.sp  Stage-1 residue error 30 ns into hold
 * ===========================================================================
-.include $ROOT/spice/mdac1_core.spice
 .include $ROOT/spice/mdac.spice
 .include $ROOT/spice/subadc.spice
 
 * ---------------------------------------------------------------------------
 * timing
 * ---------------------------------------------------------------------------
-* Full-scale levels of alternating sign, the sampled form of a 7.5 MHz
-* full-scale input, make consecutive residues alternate near +-0.4 V. The
-* fifth level is 1.25 times full scale and the sixth the opposite full scale.
-* Each level changes in the middle of the preceding hold, so every sample is
-* taken on a flat input and the ideal residue does not depend on where in
-* the early phase's edge the charge is fixed.
+* Judged conversion i samples level i. The levels alternate in sign, the
+* sampled form of a 7.5 MHz input, so stage 2 carries the opposite residue
+* into every hold. Level 4 is 1.25 times full scale and level 5 the opposite
+* full scale, to judge the recovery from over range; levels 6 and 7 sit in
+* the D = 0 band. Each level changes in the middle of the preceding hold, so
+* every sample is taken on a flat input and the ideal residue does not
+* depend on where in the early phase's edge the charge is fixed.
 .param period=65.1n
 .param ramp=50n
 .param tclock={ramp}
 .param preamble={tclock + 13*period}
-.param tsample={preamble + period/2 + 0.6n}
 .param conversions=9
 .param tstop={preamble + conversions*period}
 .param step={period}
-.param first={tclock + 5*period - period/4}
+.param first={preamble - period/4}
 .param level0=0.39
 .param level1=-0.39
 .param level2=0.39
 .param level3=-0.39
 .param level4=0.5
 .param level5=-0.4
-.param level6=0.39
-.param level7=-0.39
+.param level6=0.05
+.param level7=-0.05
 .param level8=0.39
 
 * KLU halves the run time; the tolerance stays at 1e-4
@@ -109,18 +108,18 @@ Rib7  ib7 0 30k
 Rib8  ib8 0 30k
 
 .csparam tstop={tstop}
-.csparam tsample={tsample}
+.csparam start={preamble}
 .csparam period={period}
 .csparam conversions={conversions}
 .csparam supply={vdd}
 .save v(vinp) v(vinn) v(o1p) v(o1n) v(p1e) v(p2) v(hi1) v(lo1) v(vrefp) v(vrefn)
-.save v(csp) v(cfp) v(csn) v(cfn)
+.save v(csp) v(cfp) v(csn) v(cfn) v(dp1) v(dn1) v(dz1)
 .control
 tran 0.2n $&tstop
-echo "first_sample_s = $&tsample"
+echo "preamble_s = $&start"
 echo "read_period_s = $&period"
 echo "conversions = $&conversions"
 echo "supply_v = $&supply"
-wrdata settle.txt v(vinp) v(vinn) v(o1p) v(o1n) v(p1e) v(p2) v(hi1) v(lo1) v(vrefp) v(vrefn) v(csp) v(cfp) v(csn) v(cfn)
+wrdata settle.txt v(vinp) v(vinn) v(o1p) v(o1n) v(p1e) v(p2) v(hi1) v(lo1) v(vrefp) v(vrefn) v(csp) v(cfp) v(csn) v(cfn) v(dp1) v(dn1) v(dz1)
 .endc
 .end
