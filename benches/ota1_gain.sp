@@ -1,87 +1,84 @@
 ota1_gain: stage-1 OTA DC gain in the MDAC during hold
 * ----------------------------------------------------------------------------
-* ota1_gain.sp  Stage-1 OTA gain from two small-residue holds
+* ota1_gain.sp  Stage-1 OTA gain from three small-residue holds
 * ----------------------------------------------------------------------------
-.include $ROOT/spice/mdac1_core.spice
 
-.param period=65.1n high=31.7n edge=0.2n
-.param tp1=1n tp2=33.3n
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+* The bias block releases the CMFB preset about 0.35 us after its current
+* comes up, so the judged holds follow the same 13-period preamble as the
+* settling bench. Conversions 0 and 2 sample vin1 and conversion 1 vin2; the
+* repeat shows whether the amplifier has reached its final state. The run
+* ends 2 ns after the last clock edge, so that the last hold's end is seen.
+.param period=65.1n
+.param ramp=50n
+.param tclock={ramp}
+.param preamble={tclock + 13*period}
+.param conversions=3
+.param tstop={preamble + conversions*period + 2n}
+.param first={preamble - period/4}
 .param vin1=12.5m vin2=-12.5m
 
 * ----------------------------------------------------------------------------
 * Supplies and references
 * ----------------------------------------------------------------------------
-Vsupply vdds 0 {vdd}
-Rsupply vdds vddl 0.2
-Lsupply vddl vdd 1n
-Vrefp   vrefps 0 0.8
-Rrefp   vrefps vrefpl 5
-Lrefp   vrefpl vrefp 1n
-Vrefn   vrefns 0 0.4
-Rrefn   vrefns vrefnl 5
-Lrefn   vrefnl vrefn 1n
-
-* Bias
-Ibias   vdd ibias 10u
-Vcmi    vcmis 0 0.30
-Rcmi    vcmis vcmi 1k
-Vocm    vocms 0 0.55
-Rocm    vocms vocm 1k
+* Each pin has 1 pF of package capacitance between its trace and bond wire
+Vsup   sup   0 PWL(0 0 {ramp} {vdd})
+Rsup   sup   sup1 0.2
+Lsup   sup1  vdd  1n
+Csup   sup1  0    1p
+Vrp    rp    0 PWL(0 0 {ramp} 0.8)
+Rrp    rp    rp1  5
+Lrp    rp1   vrefp 1n
+Crp    rp1   0    1p
+Vrn    rn    0 PWL(0 0 {ramp} 0.4)
+Rrn    rn    rn1  5
+Lrn    rn1   vrefn 1n
+Crn    rn1   0    1p
+Vss    vss   0    0
 
 * ----------------------------------------------------------------------------
-* Phases, 200 ps edges behind 50 ohm
+* Clock and input
 * ----------------------------------------------------------------------------
-Vp1     p1s   0 PULSE(0 {vdd} {tp1} {edge} {edge} {high} {period})
-Vp1b    p1bs  0 PULSE({vdd} 0 {tp1} {edge} {edge} {high} {period})
-Vp1e    p1es  0 PULSE(0 {vdd} {tp1} {edge} {edge} {high-0.3n} {period})
-Vp1eb   p1ebs 0 PULSE({vdd} 0 {tp1} {edge} {edge} {high-0.3n} {period})
-Vp2     p2s   0 PULSE(0 {vdd} {tp2} {edge} {edge} {high} {period})
-Vp2b    p2bs  0 PULSE({vdd} 0 {tp2} {edge} {edge} {high} {period})
-Rp1     p1s   p1   50
-Rp1b    p1bs  p1b  50
-Rp1e    p1es  p1e  50
-Rp1eb   p1ebs p1eb 50
-Rp2     p2s   p2   50
-Rp2b    p2bs  p2b  50
-
-* Start-up preset over the first sampling phase
-Vpre    pres  0 PWL(0 {vdd} 20n {vdd} 20.2n 0)
-Vpreb   prebs 0 PWL(0 0 20n 0 20.2n {vdd})
-Rpre    pres  pre  50
-Rpreb   prebs preb 50
-
-* Decision D = 0 in every hold, 0.2 ns after the hold phase rises
-Vdz     dzs   0 PULSE(0 {vdd} {tp2+0.2n} {edge} {edge} {high-0.2n} {period})
-Vdzb    dzbs  0 PULSE({vdd} 0 {tp2+0.2n} {edge} {edge} {high-0.2n} {period})
-Rdz     dzs   dz   50
-Rdzb    dzbs  dzb  50
-Vdp     dp    0 0
-Vdpb    dpb   0 {vdd}
-Vdn     dn    0 0
-Vdnb    dnb   0 {vdd}
+Vck    ck    0 PULSE(0 {vdd} {tclock} 200p 200p {period/2-200p} {period})
+Rck    ck    clk  50
+Vic    ic    0 PWL(0 0 {ramp} 0.6)
+Vip    ip    ic PWL(0 {vin1/2} {first+1*period} {vin1/2} {first+1*period+2n} {vin2/2}
++ {first+2*period} {vin2/2} {first+2*period+2n} {vin1/2})
+Rip    ip    vinp 50
+Vin    in    ic PWL(0 {-vin1/2} {first+1*period} {-vin1/2} {first+1*period+2n} {-vin2/2}
++ {first+2*period} {-vin2/2} {first+2*period+2n} {-vin1/2})
+Rin    in    vinn 50
 
 * ----------------------------------------------------------------------------
-* Input
+* Bias, references, clock phases and input switches
 * ----------------------------------------------------------------------------
-* Stand-in for the bootstrapped input switches, which are not ready: kit NMOS
-* switches whose gate swings to vdd + 0.6 V and falls with p1
-Vinp    inps  0 PWL(0 {0.6+vin1/2} 110n {0.6+vin1/2} 111n {0.6+vin2/2})
-Vinn    inns  0 PWL(0 {0.6-vin1/2} 110n {0.6-vin1/2} 111n {0.6-vin2/2})
-Rinp    inps  inp  50
-Rinn    inns  inn  50
-Vboot   boots 0 PULSE(0 {vdd+0.6} {tp1} {edge} {edge} {high} {period})
-Rboot   boots boot 50
-XINSP   inp   boot csp vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.8u pd=26.8u
-XINFP   inp   boot cfp vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.8u pd=26.8u
-XINSN   inn   boot csn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.8u pd=26.8u
-XINFN   inn   boot cfn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.55p ad=4.55p ps=26.8u pd=26.8u
-Vss     vss   0 0
+Xclk  clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clock_generator
+Xbias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vcmi pre preb vdd vss bias
+Xref  vrefp vrefn t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss reference_ladder
+Xbsp  vinp csp cfp p1 p1b vdd vss bootstrap_switch
+Xbsn  vinn csn cfn p1 p1b vdd vss bootstrap_switch
+Rib2  ib2 vss 30k
+Rib3  ib3 vss 30k
+Rib4  ib4 vss 30k
+Rib5  ib5 vss 30k
+Rib6  ib6 vss 30k
+Rib7  ib7 vss 30k
+Rib8  ib8 vss 30k
+
+* Decision D = 0 in every hold
+* The hold phase drives the D = 0 short directly, in place of the sub-ADC.
+Vdp    dp    0 0
+Vdpb   dpb   vdd 0
+Vdn    dn    0 0
+Vdnb   dnb   vdd 0
 
 * ----------------------------------------------------------------------------
 * Device under test and load
 * ----------------------------------------------------------------------------
-Xdut csp cfp csn cfn voutp voutn vrefp vrefn vcmi vocm ibias pre preb
-+ p1 p1b p1e p1eb p2 p2b dp dpb dn dnb dz dzb vdd vss mdac1_core
+Xdut csp cfp csn cfn voutp voutn vrefp vrefn vcmi t3 ib1 pre preb
++ p1 p1b p1e p1eb p2 p2b dp dpb dn dnb p2 p2b vdd vss mdac1_core
 
 * Stage-2 Cs and Cf, their summing node held at vcmi in p2
 XL2SP   voutp s2n cap_cmim w=12.86u l=12.86u
@@ -95,24 +92,27 @@ XL2N    s2n   p2  vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.65p ad=2.65p ps=
 XLCP    voutp vss cap_cmim w=4.42u l=4.42u
 XLCN    voutn vss cap_cmim w=4.42u l=4.42u
 
+* The summing-node error is a few microvolts, so the tolerances are tight.
 .option reltol=1e-6 vntol=1e-10 abstol=1e-15 method=gear
 
+.csparam tstop={tstop}
+.csparam start={preamble}
+.csparam period={period}
+.csparam conversions={conversions}
+.csparam supply={vdd}
+.csparam vin1={vin1}
+.csparam vin2={vin2}
 .control
 set num_threads=1
 option reltol=1e-6 vntol=1e-10 abstol=1e-15
-save voutp voutn xdut.sump xdut.sumn
-tran 20p 196n
-
-* Settled values over the last 0.5 ns of holds 1 and 2
-let vout = v(voutp) - v(voutn)
-let verr = v(xdut.sump) - v(xdut.sumn)
-meas tran vout_1 avg vout from=129.4n to=129.9n
-meas tran verr_1 avg verr from=129.4n to=129.9n
-meas tran vout_2 avg vout from=194.5n to=195.0n
-meas tran verr_2 avg verr from=194.5n to=195.0n
-echo "vout_1 = $&vout_1"
-echo "verr_1 = $&verr_1"
-echo "vout_2 = $&vout_2"
-echo "verr_2 = $&verr_2"
+save voutp voutn xdut.sump xdut.sumn p1e p2 csp cfp csn cfn
+tran 20p $&tstop
+echo "preamble_s = $&start"
+echo "read_period_s = $&period"
+echo "conversions = $&conversions"
+echo "supply_v = $&supply"
+echo "vin1_v = $&vin1"
+echo "vin2_v = $&vin2"
+wrdata gain.txt v(voutp) v(voutn) v(xdut.sump) v(xdut.sumn) v(p1e) v(p2) v(csp) v(cfp) v(csn) v(cfn)
 .endc
 .end

@@ -1,15 +1,80 @@
 # ===========================================================================
-# ota1_gain.py  Stage-1 OTA gain from two settled holds
+# ota1_gain.py  Stage-1 OTA gain from settled holds
 # ===========================================================================
 import sys
 
+import numpy as np
+
 from bamvik import measure, results
+
+# settled window before each hold ends
+WINDOW = 0.5e-9
+GUARD = 0.2e-9
+
+# A repeated input must give back its hold to these shares of the swing
+# between the two inputs, or the amplifier is still moving.
+REPEAT_OUT = 0.01
+REPEAT_ERR = 0.05
+INPUT_TOLERANCE = 0.1
+
+# The gains of the two pairs of holds must agree to this, because the output
+# common mode still drifts slowly after the CMFB preset is released.
+PAIR_DB = 0.1
+
+
+def window_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasureError(f"fewer than three points between {start:.4e} and {stop:.4e} s")
+    return float(np.mean(value[inside]))
 
 
 def main():
-    found = results.figures(results.run_folder() / "run.log")
-    vout_1, verr_1, vout_2, verr_2 = results.need(found, "vout_1", "verr_1", "vout_2", "verr_2")
-    gain = measure.gain_slope([vout_1, vout_2], [verr_1, verr_2])
+    folder = results.run_folder()
+    found = results.figures(folder / "run.log")
+    start, period, count, supply, vin1, vin2 = results.need(
+        found, "preamble_s", "read_period_s", "conversions", "supply_v", "vin1_v", "vin2_v")
+    time, data = results.wrdata(folder / "gain.txt", 10)
+    voutp, voutn, sump, sumn, p1e, p2, csp, cfp, csn, cfn = data.T
+    output = voutp - voutn
+    error = sump - sumn
+    sampled_input = (csp + cfp - csn - cfn) / 2
+
+    samples = measure.crossings(time, p1e, 0.7 * supply, rising=False)
+    rises = measure.crossings(time, p2, supply / 2, rising=True)
+    falls = measure.crossings(time, p2, supply / 2, rising=False)
+    meant = [vin1, vin2, vin1]
+    if int(count) != len(meant):
+        raise measure.MeasureError(f"the deck ran {count:g} conversions, the post reads {len(meant)}")
+
+    vout, verr = [], []
+    for index, level in enumerate(meant):
+        sampled = measure.next_edge(samples, start + index * period + period / 4)
+        hold = measure.next_edge(rises, sampled)
+        end = measure.next_edge(falls, hold)
+        vin = float(np.interp(sampled, time, sampled_input))
+        if abs(vin - level) > INPUT_TOLERANCE * abs(level):
+            raise measure.MeasureError(f"conversion {index} sampled {vin * 1e3:+.3f} mV, not {level * 1e3:+.3f} mV")
+        vout.append(window_mean(time, output, end - GUARD - WINDOW, end - GUARD))
+        verr.append(window_mean(time, error, end - GUARD - WINDOW, end - GUARD))
+        common = window_mean(time, (voutp + voutn) / 2, end - GUARD - WINDOW, end - GUARD)
+        print(f"hold {index}: vin {vin * 1e3:+.3f} mV, vout {vout[-1] * 1e3:+.4f} mV, "
+              f"verr {verr[-1] * 1e6:+.4f} uV, output common mode {common:.4f} V")
+
+    swing_out = abs(vout[1] - vout[0])
+    swing_err = abs(verr[1] - verr[0])
+    if abs(vout[2] - vout[0]) > REPEAT_OUT * swing_out or abs(verr[2] - verr[0]) > REPEAT_ERR * swing_err:
+        raise measure.MeasureError("the repeated input does not return its hold: still moving")
+
+    pairs = [measure.to_db(measure.gain_slope(vout[index:index + 2], verr[index:index + 2]))
+             for index in (0, 1)]
+    print(f"first_pair_gain_db = {pairs[0]:.3f}")
+    print(f"second_pair_gain_db = {pairs[1]:.3f}")
+    if abs(pairs[1] - pairs[0]) > PAIR_DB:
+        raise measure.MeasureError(f"the two pairs of holds read {pairs[0]:.3f} and {pairs[1]:.3f} dB: still moving")
+
+    gain = measure.gain_slope(vout, verr)
+    print(f"repeat_uv = {abs(verr[2] - verr[0]) * 1e6:.4f}")
     print(f"gain = {gain:.1f}")
     print(f"gain_db = {measure.to_db(gain):.2f}")
 
