@@ -21,8 +21,10 @@ DECISIONS = {
 }
 IDLE = "lo hi lo hi lo hi"
 
-# The rows judge D = 0. A D = +1 run at the cold corner (--at decision=1)
-# read MARGINS_PLUS_ONE.
+# The rows judge D = 0; --at decision=1 (or -1) holds with that decision.
+# At the cold corner with D = +1 the hold deck's operating point needed the
+# transient fallback for each AC run and the fifth one failed, so that case
+# has no figure yet.
 BOOTSTRAP = {"hold": "lo hi", "sampling": "hi lo"}
 
 
