@@ -7,14 +7,16 @@ ota1_gain: stage-1 OTA DC gain in the MDAC during hold
 * Timing
 * ----------------------------------------------------------------------------
 * The bias block releases the CMFB preset about 0.35 us after its current
-* comes up, so the judged holds follow the same 13-period preamble as the
-* settling bench. Conversions 0 and 2 sample vin1 and conversion 1 vin2; the
+* comes up. After that the summing-node error still swings by up to 0.5 uV
+* from hold to hold at the cold corner, and after a 13-period preamble the
+* two pairs of holds read 0.33 dB apart, so the judged holds follow a
+* 24-period one. Conversions 0 and 2 sample vin1 and conversion 1 vin2; the
 * repeat shows whether the amplifier has reached its final state. The run
 * ends 2 ns after the last clock edge, so that the last hold's end is seen.
 .param period=65.1n
 .param ramp=50n
 .param tclock={ramp}
-.param preamble={tclock + 13*period}
+.param preamble={tclock + 24*period}
 .param conversions=3
 .param tstop={preamble + conversions*period + 2n}
 .param first={preamble - period/4}
@@ -93,6 +95,7 @@ XLCP    voutp vss cap_cmim w=4.42u l=4.42u
 XLCN    voutn vss cap_cmim w=4.42u l=4.42u
 
 * The summing-node error is a few microvolts, so the tolerances are tight.
+* The step is capped at 0.1 ns, not 20 ps, to shorten the long preamble.
 .option reltol=1e-6 vntol=1e-10 abstol=1e-15 method=gear
 
 .csparam tstop={tstop}
@@ -106,7 +109,7 @@ XLCN    voutn vss cap_cmim w=4.42u l=4.42u
 set num_threads=1
 option reltol=1e-6 vntol=1e-10 abstol=1e-15
 save voutp voutn xdut.sump xdut.sumn p1e p2 csp cfp csn cfn
-tran 20p $&tstop
+tran 20p $&tstop 0 0.1n
 echo "preamble_s = $&start"
 echo "read_period_s = $&period"
 echo "conversions = $&conversions"
