@@ -198,6 +198,45 @@ clock) as in the sine bench. The stimulus with the judged samples, the
 sampled levels and the backend words are plotted by
 `python3 -m bamvik.plots test_mode FOLDER FILE`.
 
+3.9 Settling levels inside the preamble
+---------------------------------------
+The settling bench started its level sources five periods after the clock,
+as written for the first preamble. When the preamble grew to 13 periods,
+every level change fell inside it, and the nine judged conversions were all
++0.39 V with D = +1. The levels now start from the preamble parameter
+itself, two of them lie in the D = 0 band, and the post fails unless the
+sampled inputs alternate in sign, the applied DAC controls cover D = +1, 0
+and -1, the conversion after the over-range one is judged, and the output
+moves by less than 0.05 LSB in the 2 ns before each read. Note that the old
+repeated +0.39 V conversions read more than the alternating set (0.27 LSB
+against 0.23 LSB typical, 0.43 LSB against 0.37 LSB cold), so a residue
+that follows one of the same sign settles worst.
+
+3.10 Gain bench on ideal sources
+--------------------------------
+The gain bench fed the core an ideal 10 uA bias, ideal vcmi and vocm, ideal
+phases and an ideal boosted gate on kit NMOS input switches. It now takes
+the bias block with its own CMFB preset, tap t3, the clock generator and the
+bootstrap switches. The preset is released about 0.35 us after the bias
+current comes up, and the output common mode then settles slowly (17 mV
+above vocm and still falling about 1 mV a period after 13 periods, typical).
+At the cold corner the summing-node error swung by up to 0.5 uV from hold
+to hold until about 20 periods, and after a 13-period preamble the two
+pairs of holds read 75.08 dB and 75.41 dB. The judged holds now follow 24
+periods, and the post fails unless both pairs agree within 0.1 dB and the
+repeated input returns its hold. The cold corner then reads 75.42 dB, with
+the output common mode 13 mV under vocm.
+
+3.11 Loop benches bound to schematic names
+------------------------------------------
+The loop benches copied the stage-1 core from its schematic file and broke
+the loop at the instance XOTA, so they would have judged the schematic after
+the core was drawn. The core is now a listed cell, the benches take every
+block from the sign-off command's netlist, and the OTA instance, its summing
+nodes and its outputs are found from the OTA's port order. The local-loop
+probes still use the OTA's internal names (vcmfb, gnp, gpp and the devices
+they drive), which hold only while the OTA itself is a schematic.
+
 4. Simulation time
 ==================
 
@@ -264,7 +303,7 @@ only after the short benches, about 9 minutes in.
 ================== ============================================= =========
 Bench              Length                                        Time
 ================== ============================================= =========
-ota1_gain          three conversions, reltol 1e-6                1.7 min
+ota1_gain          24-period preamble, three holds, reltol 1e-6  17 min
 mdac1_settle       13-period preamble, nine conversions          about 8 min
 mdac1_loop         two operating points, 16 AC runs              1.0 min
 backend_loop       eight operating points, 56 AC runs            1.1 min
