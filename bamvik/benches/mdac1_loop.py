@@ -22,9 +22,10 @@ DECISIONS = {
 IDLE = "lo hi lo hi lo hi"
 
 # The rows judge D = 0; --at decision=1 (or -1) holds with that decision.
-# At the cold corner with D = +1 the hold deck's operating point needed the
-# transient fallback for each AC run and the fifth one failed, so that case
-# has no figure yet.
+# At the typical corner D = +1 read 92.89 deg and 65.13 deg, against 91.0
+# and 65.25 at D = 0. At the cold corner the D = +1 hold deck needed the
+# transient fallback for each AC run's operating point and the fifth one
+# failed, so that case has no figure yet.
 BOOTSTRAP = {"hold": "lo hi", "sampling": "hi lo"}
 
 
