@@ -187,7 +187,14 @@ def still(values, step):
     changes = np.abs(np.diff(values[-STILL_PERIODS - 1:]))
     if changes.max() > step:
         raise MeasureError(f"still moving: {changes.max():.3g} a period against {step:.3g}")
-    slope = np.polyfit(np.arange(SLOPE_PERIODS), values[-SLOPE_PERIODS:], 1)[0]
-    if abs(slope) > step / 2:
-        raise MeasureError(f"residual slope {slope:.3g} a period against {step / 2:.3g}")
+    drift(values, step / 2)
     return float(changes.max())
+
+
+def drift(values, bound):
+    """Slope a period of a straight line through the last SLOPE_PERIODS values, within bound."""
+    values = _finite_array(values, "values", minimum=SLOPE_PERIODS)
+    slope = float(np.polyfit(np.arange(SLOPE_PERIODS), values[-SLOPE_PERIODS:], 1)[0])
+    if abs(slope) > bound:
+        raise MeasureError(f"residual slope {slope:.3g} a period against {bound:.3g}")
+    return slope

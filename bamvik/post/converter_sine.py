@@ -11,7 +11,7 @@ CONVERSIONS = 64
 CYCLES = 7
 LATENCY = 5
 LSB = 0.8 / 1024
-CM_STEP_V = 0.5e-3
+CM_SLOPE_V = 0.5e-3
 
 
 def read_codes(folder):
@@ -39,11 +39,13 @@ def sampled_input(folder):
     return np.interp(instants, time, inputs[:, 0] - inputs[:, 1]) / LSB, instants
 
 
-def preamble_step(folder):
-    """Largest change a period of any stage's output common mode before the first sample.
+def preamble_drift(folder):
+    """Largest drift a period of any stage's output common mode before the first sample.
 
-    Each stage is read 0.5 ns before the end of its hold, over the periods that
-    precede the first judged sample; the read fails unless they show a final state.
+    Each stage is read 0.5 ns before the end of its hold. The common mode moves
+    with each conversion's D (stage 1 by about 3.5 mV), so the judged figure is
+    the slope of a line through the periods before the first sample, not the
+    change from one period to the next.
     """
     found = results.figures(folder / "run.log")
     first, period, supply = results.need(found, "read_first_s", "read_period_s", "supply_v")
@@ -56,7 +58,7 @@ def preamble_step(folder):
         reads = reads[reads < first_sample]
         common = np.interp(reads, time, (data[:, 2 * stage - 1] + data[:, 2 * stage]) / 2)
         try:
-            worst = max(worst, measure.still(common, CM_STEP_V))
+            worst = max(worst, abs(measure.drift(common, CM_SLOPE_V)))
         except measure.MeasureError as error:
             raise measure.MeasureError(f"stage {stage} before the first sample: {error}") from None
     return worst
@@ -64,7 +66,7 @@ def preamble_step(folder):
 
 def main():
     folder = results.run_folder()
-    step = preamble_step(folder)
+    drift = preamble_drift(folder)
     codes, forced, checked = read_codes(folder)
     if forced.any():
         raise measure.MeasureError("words tagged as forced in a normal conversion")
@@ -81,7 +83,7 @@ def main():
                                    f"amplitude {amplitude:.1f} against {input_amplitude:.1f} LSB")
     print("codes: " + " ".join(str(code) for code in codes))
     print(f"captured_edges = {checked}")
-    print(f"preamble_step_mv = {step * 1e3:.3f}")
+    print(f"preamble_drift_mv = {drift * 1e3:.3f}")
     print(f"code_min = {codes.min()}")
     print(f"code_max = {codes.max()}")
     print(f"fit_amplitude_lsb = {amplitude:.3f}")
