@@ -7,10 +7,9 @@ ota1_gain: stage-1 OTA DC gain in the MDAC during hold
 * Timing
 * ----------------------------------------------------------------------------
 * The bias block releases the CMFB preset about 0.35 us after its current
-* comes up. After that the summing-node error still swings by up to 0.5 uV
-* from hold to hold at the cold corner, and after a 13-period preamble the
-* two pairs of holds read 0.33 dB apart, so the judged holds follow a
-* 24-period one. Conversions 0 and 2 sample vin1 and conversion 1 vin2; the
+* comes up, and the output common mode and the summing-node error then
+* settle slowly (about 1 % over periods 13 to 24 at the cold corner), so
+* the judged holds follow a 24-period preamble. Conversions 0 and 2 sample vin1 and conversion 1 vin2; the
 * repeat shows whether the amplifier has reached its final state. The run
 * ends 2 ns after the last clock edge, so that the last hold's end is seen.
 .param period=65.1n

@@ -218,14 +218,17 @@ The gain bench fed the core an ideal 10 uA bias, ideal vcmi and vocm, ideal
 phases and an ideal boosted gate on kit NMOS input switches. It now takes
 the bias block with its own CMFB preset, tap t3, the clock generator and the
 bootstrap switches. The preset is released about 0.35 us after the bias
-current comes up, and the output common mode then settles slowly (17 mV
-above vocm and still falling about 1 mV a period after 13 periods, typical).
-At the cold corner the summing-node error swung by up to 0.5 uV from hold
-to hold until about 20 periods, and after a 13-period preamble the two
-pairs of holds read 75.08 dB and 75.41 dB. The judged holds now follow 24
-periods, and the post fails unless both pairs agree within 0.1 dB and the
-repeated input returns its hold. The cold corner then reads 75.42 dB, with
-the output common mode 13 mV under vocm.
+current comes up, and the output common mode and the summing-node error
+then settle slowly, so the judged holds follow a 24-period preamble.
+
+The first runs with the real clock read 81.46 dB typical and 75.42 dB cold,
+and a negative gain at the slow corner. Their averaging window ended 0.2 ns
+before the hold phase's fall, but the clock generator's first gates switch
+about 1 ns earlier, on the clock edge, and kick the summing nodes by
+several microvolts against a settled error of 2 to 3 uV. The window now
+closes 0.3 ns before the clock edge, and the same waveforms read 82.55 dB
+typical, 77.91 dB slow and 80.29 dB cold. The post fails unless both pairs
+of holds agree within 0.1 dB and the repeated input returns its hold.
 
 3.11 Loop benches bound to schematic names
 ------------------------------------------

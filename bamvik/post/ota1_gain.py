@@ -7,9 +7,12 @@ import numpy as np
 
 from bamvik import measure, results
 
-# settled window before each hold ends
+# Settled window before each hold ends. It closes before the clock edge
+# that ends the hold, because the clock generator's first gates kick the
+# summing nodes by several microvolts about 1 ns ahead of the hold phase's
+# own fall. The deck's clock rises at whole periods after the preamble.
 WINDOW = 0.5e-9
-GUARD = 0.2e-9
+GUARD = 0.3e-9
 
 # A repeated input must give back its hold to these shares of the swing
 # between the two inputs, or the amplifier is still moving.
@@ -51,7 +54,10 @@ def main():
     for index, level in enumerate(meant):
         sampled = measure.next_edge(samples, start + index * period + period / 4)
         hold = measure.next_edge(rises, sampled)
-        end = measure.next_edge(falls, hold)
+        fall = measure.next_edge(falls, hold)
+        end = start + (index + 1) * period
+        if not hold < end < fall:
+            raise measure.MeasureError(f"hold {index}: the clock edge at {end:.4e} s is not inside the hold")
         vin = float(np.interp(sampled, time, sampled_input))
         if abs(vin - level) > INPUT_TOLERANCE * abs(level):
             raise measure.MeasureError(f"conversion {index} sampled {vin * 1e3:+.3f} mV, not {level * 1e3:+.3f} mV")
