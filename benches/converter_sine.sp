@@ -13,8 +13,9 @@ Bamvik converter, 64-conversion sine at one corner
 * ---------------------------------------------------------------------------
 * Every bench source ramps with the supply over 50 ns, so the run starts
 * from a zero operating point, and the clock starts at the end of the ramp.
-* 64 conversions of 7 input cycles follow a preamble of 13 periods, which is
-* longer than the measured start-up, and five periods of pipeline latency.
+* 64 conversions of 7 input cycles follow a preamble of 18 periods, two
+* more than the start-up bench's 1.009 us at the typical corner, and five
+* periods of pipeline latency.
 * Words are read half a period after the clock's rising edge, when dout is
 * steady.
 .param period=65.1n
@@ -22,7 +23,7 @@ Bamvik converter, 64-conversion sine at one corner
 .param fin={cycles/(64*period)}
 .param ramp=50n
 .param tclock={ramp}
-.param preamble={tclock + 13*period}
+.param preamble={tclock + 18*period}
 .param first={preamble + 5*period + period/2}
 .param tstop={first + 64*period}
 .param amplitude=0.199

@@ -9,8 +9,9 @@ Bamvik start-up from a supply ramp
 .include $ROOT/spice/adc_core.spice
 
 * Every bench source ramps with the supply, and the clock starts at the end
-* of the ramp, as in the converter benches. The run is long enough that
-* its last four periods stand for the final state. KLU at a 1e-3 tolerance
+* of the ramp, as in the converter benches. The post fails unless the last
+* periods show a final state, and the backend common modes take about 30
+* periods to stop moving (design notes, section 2.7). KLU at a 1e-3 tolerance
 * halves the run time of the whole converter.
 * A 10 Gohm shunt on every node lets the solver through the first clock edges
 * after the ramp, where nets of unpowered kit cells left the matrix singular
@@ -19,7 +20,7 @@ Bamvik start-up from a supply ramp
 
 .param period=65.1n
 .param ramp=50n
-.param periods=16
+.param periods=32
 .param tstop={periods*period}
 
 * Each pin has 1 pF of package capacitance between its trace and bond wire,

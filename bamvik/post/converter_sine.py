@@ -11,7 +11,7 @@ CONVERSIONS = 64
 CYCLES = 7
 LATENCY = 5
 LSB = 0.8 / 1024
-CM_SLOPE_V = 0.5e-3
+CM_SLOPE_V = 1e-3
 
 
 def read_codes(folder):
