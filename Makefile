@@ -31,10 +31,24 @@ signoff: logic
 # ---------------------------------------------------------------------------
 # longer sweeps, outside CI
 # ---------------------------------------------------------------------------
-sweeps: switch-sweep
+sweeps: switch-sweep corner-crossings
 
 switch-sweep:
 	$(SIGNOFF) sim $(CONFIG) switch_sweep --corner cold
+
+# Each block's shortest bench at the crossings of process, supply,
+# temperature and passives that the four sign-off corners leave out; the
+# figures go in the design review table.
+CROSSINGS        := ss_low_cold,ff_low_hot,ss_bcs,ff_wcs
+CROSSING_BENCHES := bootstrap_stress ota1_gain mdac1_loop backend_loop backend_settle comparator_offset startup
+
+corner-crossings:
+	mkdir -p build/crossings
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log 2>&1 || status=1; \
+	  cat build/crossings/$$bench.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build
