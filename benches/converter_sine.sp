@@ -2,7 +2,6 @@ Bamvik converter, 64-conversion sine at one corner
 * ===========================================================================
 * converter_sine.sp  Whole converter on transistors, sine to codes
 * ===========================================================================
-.include $ROOT/spice/mdac1_core.spice
 .include $ROOT/spice/mdac.spice
 .include $ROOT/spice/subadc.spice
 .include $ROOT/spice/flash.spice

@@ -2,7 +2,6 @@ Bamvik start-up from a supply ramp
 * ===========================================================================
 * startup.sp  Bias and OTA common mode after the supply ramp
 * ===========================================================================
-.include $ROOT/spice/mdac1_core.spice
 .include $ROOT/spice/mdac.spice
 .include $ROOT/spice/subadc.spice
 .include $ROOT/spice/flash.spice

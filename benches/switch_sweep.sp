@@ -2,7 +2,6 @@ switch_sweep: switch on-resistance at the passed level, stage 1 and a floor stag
 * ===========================================================================
 * switch_sweep.sp  Switch on-resistance sweep over 0.3 to 0.8 V
 * ===========================================================================
-.include $ROOT/spice/mdac1_core.spice
 .include $ROOT/spice/mdac.spice
 
 .param period=65.1n
