@@ -40,7 +40,7 @@ switch-sweep:
 # temperature and passives that the four sign-off corners leave out; the
 # figures go in the design review table.
 CROSSINGS        := ss_low_cold,ff_low_hot,ss_bcs,ff_wcs
-CROSSING_BENCHES := bootstrap_stress ota1_gain mdac1_loop backend_loop backend_settle comparator_offset startup
+CROSSING_BENCHES := bootstrap_stress ota1_gain mdac1_loop backend_loop comparator_offset startup
 
 corner-crossings:
 	mkdir -p build/crossings

@@ -68,8 +68,25 @@ The plain folded cascode first measured 40 dB in the stage-3 MDAC hold (the
 residue settled 2.8 % short). The folding nodes sat near 0.15 V, where the
 sinks leave saturation, and the 0.2 um cascodes gave a cascode gain of about
 23. Lengthening the cascodes to 1 um and the sinks to 2 um raised it to
-45 dB (residue 1.7 % short). This is still short of the 60 dB planned for
-stage 3 and is open.
+45 dB (residue 1.7 % short), against 60 dB planned for stage 3. A residue
+error e of stage k moves its transitions by e x 2^(9-k) LSB, so this is
+about 1.1 LSB at stage 3, and every stage 2 to 8 must stay under 0.1 LSB
+(row backend_settle).
+
+The operating point then showed the whole OTA at 1.7 times its design
+current (tail 170 uA in stage 3), because the 1 um NMOS copies of the 2 um
+ibias diode doubled the reference, and the PMOS sources sat 3 mV inside
+saturation at rest and in triode at the top of the swing at 1.08 V. A
+redesign gives every copy the diode's length, runs the PMOS devices at half
+the density and boosts all four cascodes with the kit's boosters. In a DC
+harness with beta = 0.45 and the CMFB held at its DC level, the static error
+at a 0.4 V residue fell from 1.2 % to 0.008 % typical and 0.018 % slow, and
+backend_loop read at least 73.0 deg and 46.5 deg local at every corner. A
+stage-3 chain into a floor stage (typical, scratch deck) then read a gain
+error of 0.085 % but a constant +2.4 mV residue offset for every D, whose
+cause is open. The redesign adds about 320 devices and has not yet run in
+the converter, so the converter keeps the plain folded cascode and the row
+is open.
 
 2.4 Stage-1 booster cascode length
 ----------------------------------
@@ -104,12 +121,20 @@ part is open.
 2.7 Backend common mode
 -----------------------
 The backend OTAs' outputs settle 40 to 60 mV above vocm at the end of the
-hold in the assembled converter (start-up bench, typical corner). The CMFB
-drives the whole folding sinks, whose gate capacitance is about 15 times
-the main CMFB capacitors, so the refresh capacitors move it slowly and the
-preset level dominates. A replica reference like stage 1's moved the offset
-to -40 mV in the stage-3 bench and was not kept. Driving a quarter of the
-sinks from the CMFB is the next step. This is open.
+hold in the assembled converter (start-up bench, typical corner: 566 mV in
+stage 3 and 591 to 598 mV in stages 4 to 8 after 32 periods). In a stage-3
+MDAC with a floor stage as its load, ideal switches in place of the refresh
+switches lowered the hold-end common mode after eight periods by 10 mV
+(stage 3) and 19 mV (floor), so the charge that the 1 um NMOS leaves on the
+cmfb-side plates of the refresh capacitors is one cause. The other is the
+CMFB gate on the whole 2 um sinks, whose capacitance divides the sensed
+common mode by about 16, so the common mode recovers only about a fifth of
+its error each period and takes about 30 periods to stop moving. With the
+cmfb-side switches at 0.3 um, refresh capacitors equal to the main ones and
+the CMFB on a quarter (stage 3) or third (floor) of each sink with its own
+replica, the same pair held 560 mV and 566 mV, flat to 1 mV a period after
+six periods (typical, scratch deck). That change belongs to the redesign of
+section 2.3 and is not yet in the converter.
 
 2.8 Flash thresholds under kickback
 -----------------------------------
@@ -133,6 +158,37 @@ gate-drain and drain-source in the held phases at every corner, against
 1.19 V cold before the change. At the turn-off edge the upper device still
 sees 1.53 to 1.59 V for about 100 ps, while its gate discharges through it.
 The bench prints that peak as edge_v and does not gate it.
+
+2.10 Comparators at large inputs and low common mode
+----------------------------------------------------
+At -40 C the stage-3 lower comparator read a -232 mV input at a 512 mV
+common mode as above -100 mV, so stage 3 applied D = 0 and its residue
+saturated. Each comparator is clocked as the previous stage's hold switches
+open, so its input is a floating node. Its tail falls from about 0.6 V at
+the clock, and the input devices that turn on draw their channel charge
+from that node, which pulled both inputs about 0.2 V down against the stiff
+ladder taps (30 fF a side, cold). The differential-difference quad compares
+(vip - vin) with (refp - refn) only while all four devices share one
+overdrive. With the input pair 0.2 V below the reference pair and the lower
+input near cut-off, the reference pair decides. The same overdrive ratio
+moves the thresholds with common mode: at the cold corner a 0.45 V common
+mode moved the stage thresholds from 100 to 164 mV.
+
+A comparator with a switched-capacitor threshold removes the cause. Each
+latch gate sums two capacitor units from its input and one from a reference
+that steps by refp - refn, and both gates are reset to a tap, so the
+threshold is a capacitor ratio and the gates sit at the tap whatever the
+input common mode. Behind an opening hold switch at +-0.4 V and 0.45 V it
+made no wrong decision at any corner, with the slowest output 0.46 ns after
+the clock (cold), where the present comparator made four wrong decisions
+out of four at both cold and typical (comparator_large, schematic). Its
+worst threshold error was 21.4 mV over 10 samples at typical and at most
+18.5 mV without mismatch over 0.45 to 0.65 V. It costs 63 devices a
+comparator against 23 (about 40 % more devices in the converter), about
+45 fF of load a side on each stage output, which took the stage-1 settling
+at cold from 0.43 to 0.485 LSB, and four times the threshold bench's time.
+It has not yet run in the converter, so the converter keeps the
+differential-difference comparator and the sine row stays open at -40 C.
 
 3. Benches
 ==========

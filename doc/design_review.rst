@@ -185,3 +185,134 @@ cases. Each was checked with the shortest run that shows it.
        stage, and stage 8 with the flash, at the same corner.
      - model_linearity.
      - Not built yet: needs the model (listed in signoff/pending).
+
+3. Findings of the review of the first landed converter
+=======================================================
+
+A review of the first whole-converter landing read its netlists, benches and
+post-processing and reran some benches in a copy. Its findings are the cases
+D1 to D9 below. Figures come from the schematic, signoff sim of 23 December,
+unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 18 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - D1
+     - mdac1_settle judged nine identical D = +1 conversions: its levels
+       followed the old 5-period preamble, so every alternating and
+       over-range level fell inside the 13-period preamble.
+     - serious
+     - The levels start from the preamble parameter. The post reads D from
+       the DAC controls and the input from the bottom plates, and fails
+       unless the inputs alternate in sign, D = +1, 0 and -1 all occur, the
+       conversion after the over-range one is judged and the output moves
+       less than 0.05 LSB in the 2 ns before each read (design notes 3.9).
+     - mdac1_settle, row settling.
+     - Fixed. 0.231, 0.272, 0.367 and 0.146 LSB at typical, slow, cold and
+       fast. A residue after one of the same sign settles worst, and strict
+       alternation leaves that case out (the old deck read 0.27 and 0.43 LSB
+       typical and cold); open.
+   * - D2
+     - The start-up figure was the bench's own ceiling, the mean of its last
+       four of 16 periods, while stages 4, 6 and 8 still rose 3.6 mV a
+       period. The supply ramp stopped the slow and fast start-up runs and
+       the fast sine.
+     - serious
+     - The start-up post fails unless the last four periods change by less
+       than 0.5 mV (0.1 % of the supply current) and a line through the
+       last eight rises less than half that, and the bench runs 32 periods.
+       The ramp runs at every corner with a defined power-up state in each
+       comparator's output latch and a 0.1 fF shunt on every node (design
+       notes 4.8). The converter benches' preamble is 18 periods, from the
+       start-up time, and the sine post fails unless every stage's common
+       mode is within 2 % of final at the first sample.
+     - startup, converter_sine, tests/test_measure.py.
+     - See the start-up row in the sign-off run. 1.009 us at the typical
+       corner with the last change 0.21 mV a period. The 13-period sine now
+       fails its own check (stage 3 still 2.1 % low).
+   * - D3
+     - The backend outputs sit 40 to 60 mV above vocm, and comparator_offset
+       drove every comparator at exactly 0.55 V.
+     - serious
+     - Cause shown: charge of the refresh NMOS (10 mV stage 3, 19 mV floor,
+       by ideal switches) and the CMFB gate on the whole sinks (design notes
+       2.7). A fix and a bench that drives each comparator at its stage's
+       measured common mode are designed but not yet in the converter.
+     - startup (common modes), comparator_offset.
+     - Open (signoff/pending, case_backend_redesign and
+       case_comparator_threshold).
+   * - D4
+     - ota1_gain fed an ideal bias, ideal vcmi and vocm and an ideal boosted
+       gate.
+     - serious
+     - The bench takes the bias block, tap t3, the clock generator and the
+       bootstrap switches, and judges three holds after 24 periods. Its
+       averaging window closes 0.3 ns before the clock edge, clear of the
+       clock generator's kick (design notes 3.10).
+     - ota1_gain, row ota_gain; tests/test_gain_method.py reads 80 dB on an
+       ideal amplifier in the same deck.
+     - Fixed. 82.55, 77.91, 80.29 and 86.06 dB at typical, slow, cold and
+       fast (typical and slow from the final post rerun on saved sign-off
+       waveforms). About 17 minutes a corner.
+   * - D5
+     - The plain folded cascode gives about 45 dB in the stage-3 hold, 1.7 %
+       residue error, about 1.1 LSB at the input.
+     - serious
+     - Row backend_settle (at most 0.1 LSB for each stage 2 to 8). A
+       boosted redesign is in design notes 2.3 and not yet in the converter.
+     - backend_settle.
+     - Open. The bench's first cut ran past 30 minutes at cold and is not
+       in the sign-off run (signoff/pending).
+   * - D6
+     - The sine missed at -40 C: comparators misjudge large inputs at low
+       common mode.
+     - serious
+     - Cause shown (design notes 2.10): kickback on the floating input
+       shifts the input pair 0.2 V from the reference pair. A
+       switched-capacitor threshold decides correctly at every corner
+       (comparator_large) and is not yet in the converter.
+     - converter_sine, comparator_large.
+     - Open. See the sine row in the sign-off run.
+   * - D7
+     - test_mode read no forced tag.
+     - serious
+     - The d_cosim model named the logic through $ROOT, which only the
+       sign-off command's own decks expand; the tester now runs inside
+       Icarus with the logic and only the 24 force bits are bridged (design
+       notes 4.7).
+     - test_mode at the slow corner.
+     - Fixed. 32 forced words, all tagged; 256.000 LSB each way against
+       256 ideal, levels within 0.0001 LSB of the plan. The row waits for
+       the model.
+   * - D8
+     - Benches read spice/mdac1_core.spice directly, so they would judge the
+       schematic after the core is drawn.
+     - serious
+     - mdac1_core is a listed cell, every deck takes it from the sign-off
+       command's netlist, and the loop benches find the OTA, its summing
+       nodes and outputs from port order (design notes 3.11).
+     - tests/test_break_points.py on a netlist with renamed nets;
+       mdac1_loop, backend_loop.
+     - Fixed. Margins unchanged: 91.0/65.25, 91.75/68.53, 87.2/64.42 and
+       89.85/62.08 deg (stage 1), 82.63/66.72, 80.78/70.43, 77.61/65.56
+       and 83.7/62.79 deg (backend). The local-loop probes still use the
+       OTA's internal names.
+   * - D9
+     - bootstrap_switch XMo1 saw 1.47 to 1.52 V drain-source cold; the power
+       row leaves out the logic supply; the loop benches judge D = 0 only.
+     - minor
+     - A PMOS ties the cascode node to vdd while the switch is on (design
+       notes 2.9), checked by the new row bootstrap_stress. The power
+       figure is the analog supply, the references and vcm, and the
+       datasheet says so. The stage-1 loop bench takes decision = 1.
+     - bootstrap_stress; mdac1_loop --at decision=1.
+     - Fixed. At most the supply within 1 % in the held phases at every
+       corner (1.19 V cold before). At D = +1 typical 92.89 and 65.13 deg;
+       at cold the D = +1 operating point failed and gave no figure (open).

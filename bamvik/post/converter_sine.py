@@ -11,7 +11,8 @@ CONVERSIONS = 64
 CYCLES = 7
 LATENCY = 5
 LSB = 0.8 / 1024
-CM_SLOPE_V = 1e-3
+STARTED_SHARE = 0.02
+STARTED_PERIODS = 4
 
 
 def read_codes(folder):
@@ -39,13 +40,14 @@ def sampled_input(folder):
     return np.interp(instants, time, inputs[:, 0] - inputs[:, 1]) / LSB, instants
 
 
-def preamble_drift(folder):
-    """Largest drift a period of any stage's output common mode before the first sample.
+def started_up(folder):
+    """Largest share by which a stage's common mode at the first sample differs from its final value.
 
-    Each stage is read 0.5 ns before the end of its hold. The common mode moves
-    with each conversion's D (stage 1 by about 3.5 mV), so the judged figure is
-    the slope of a line through the periods before the first sample, not the
-    change from one period to the next.
+    Each stage is read 0.5 ns before the end of its hold. The read fails unless
+    every stage's last hold before the first judged sample is within the
+    start-up row's 2 % of its final value. The common mode moves with each
+    conversion's D (stage 1 by about 3.5 mV), so the final value is the mean
+    of the run's last STARTED_PERIODS holds.
     """
     found = results.figures(folder / "run.log")
     first, period, supply = results.need(found, "read_first_s", "read_period_s", "supply_v")
@@ -55,18 +57,23 @@ def preamble_drift(folder):
     worst = 0.0
     for stage in range(1, 9):
         reads = ends - 0.5e-9 if stage % 2 == 0 else ends + period / 2 - 0.5e-9
-        reads = reads[reads < first_sample]
+        reads = reads[reads < time[-1]]
         common = np.interp(reads, time, (data[:, 2 * stage - 1] + data[:, 2 * stage]) / 2)
-        try:
-            worst = max(worst, abs(measure.drift(common, CM_SLOPE_V)))
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"stage {stage} before the first sample: {error}") from None
+        before = common[reads < first_sample]
+        if before.size < 1 or common.size < 2 * STARTED_PERIODS:
+            raise measure.MeasureError(f"stage {stage}: too few holds around the first sample")
+        start, final = before[-1], common[-STARTED_PERIODS:].mean()
+        share = abs(start - final) / final
+        if share > STARTED_SHARE:
+            raise measure.MeasureError(f"stage {stage} common mode still {share:.1%} from its final "
+                                       f"{final:.4f} V at the first sample")
+        worst = max(worst, share)
     return worst
 
 
 def main():
     folder = results.run_folder()
-    drift = preamble_drift(folder)
+    started = started_up(folder)
     codes, forced, checked = read_codes(folder)
     if forced.any():
         raise measure.MeasureError("words tagged as forced in a normal conversion")
@@ -83,7 +90,7 @@ def main():
                                    f"amplitude {amplitude:.1f} against {input_amplitude:.1f} LSB")
     print("codes: " + " ".join(str(code) for code in codes))
     print(f"captured_edges = {checked}")
-    print(f"preamble_drift_mv = {drift * 1e3:.3f}")
+    print(f"startup_share_pct = {started * 100:.2f}")
     print(f"code_min = {codes.min()}")
     print(f"code_max = {codes.max()}")
     print(f"fit_amplitude_lsb = {amplitude:.3f}")
