@@ -230,13 +230,15 @@ unless stated otherwise.
        last eight rises less than half that, and the bench runs 32 periods.
        The ramp runs at every corner with a defined power-up state in each
        comparator's output latch and a 0.1 fF shunt on every node (design
-       notes 4.8). The converter benches' preamble is 18 periods, from the
-       start-up time, and the sine post fails unless every stage's common
+       notes 4.8). The converter benches' preamble is 20 periods, from the
+       slowest start-up time, and the sine post fails unless every stage's common
        mode is within 2 % of final at the first sample.
      - startup, converter_sine, tests/test_measure.py.
-     - See the start-up row in the sign-off run. 1.009 us at the typical
-       corner with the last change 0.21 mV a period. The 13-period sine now
-       fails its own check (stage 3 still 2.1 % low).
+     - 1.009, 1.075 and 1.075 us at typical, slow and cold, with the last
+       change at most 0.27 mV a period. At fast the floor stages still move
+       0.40 mV a period after 32 periods (2 % at 1.204 us), so the row is
+       open there; the preamble is 20 periods. The old 13-period sine fails
+       the new check (stage 3 still 2.1 % low at typical).
    * - D3
      - The backend outputs sit 40 to 60 mV above vocm, and comparator_offset
        drove every comparator at exactly 0.55 V.

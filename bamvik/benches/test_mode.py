@@ -10,7 +10,7 @@ from bamvik import measure, replay, results, spicerun
 
 PERIOD = 65.1e-9
 TCLOCK = 100e-9
-PREAMBLE = 18
+PREAMBLE = 20
 LATENCY = 5
 LSB = 0.8 / 1024
 IDEAL_STEP = 256

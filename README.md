@@ -30,24 +30,26 @@ The table below gives each row of the specification with its present figure.
 Every figure names the run that made it and whether it comes from the
 schematic, an extracted layout or the model.
 
-The figures below come from the sign-off run of 23 December (`.ci/run` on a
-clean clone, schematic) unless marked; the stage-1 gain, settling, loop,
-start-up and comparator figures of that run equal those of the revision of
-22 December to the digits shown. The model and the drawn core are not built
-yet.
+The figures below come from the schematic. Each names its run: block
+benches were rerun by `signoff sim` on 23 December after the review repairs
+(design review table, section 3); the converter sine figures are those of
+the sign-off run of 23 December before them, and this revision's sign-off
+run prints its own. The model and the drawn core are not built yet.
 
 | Row                              | Limit        | typical   | slow      | cold      | fast      | Source and run                          |
 |----------------------------------|--------------|-----------|-----------|-----------|-----------|-----------------------------------------|
-| Stage-1 OTA gain (ota_gain)      | >= 72 dB     | 82.8 dB   | 77.8 dB   | 80.4 dB   | 87.9 dB   | schematic, ota1_gain                    |
-| Stage-1 settling (settling)      | <= 0.5 LSB   | 0.27 LSB  | 0.31 LSB  | 0.43 LSB  | 0.17 LSB  | schematic, mdac1_settle, sign-off run (extracted: not drawn yet) |
+| Stage-1 OTA gain (ota_gain)      | >= 72 dB     | 82.6 dB   | 77.9 dB   | 80.3 dB   | 86.1 dB   | schematic, ota1_gain with the bias block, tap t3, clock generator and bootstrap switches (signoff sim; typical and slow from the final post on saved sign-off waveforms) |
+| Stage-1 settling (settling)      | <= 0.5 LSB   | 0.23 LSB  | 0.27 LSB  | 0.37 LSB  | 0.15 LSB  | schematic, mdac1_settle with D = +1, 0, -1 and the over-range recovery judged (signoff sim; extracted: not drawn yet) |
 | Stage-1 loop margin              | >= 60 deg    | 91.0 deg  | 91.8 deg  | 87.2 deg  | 89.9 deg  | schematic, mdac1_loop                   |
 | Stage-1 local loops              | >= 45 deg    | 65.3 deg  | 68.5 deg  | 64.4 deg  | 62.1 deg  | schematic, mdac1_loop (CM in hold and sampling, boosters) |
 | Stages 2 to 8 loop margin        | >= 60 deg    | 82.6 deg  | 80.8 deg  | 77.6 deg  | 83.7 deg  | schematic, backend_loop                 |
 | Stages 2 to 8 local loops        | >= 45 deg    | 66.7 deg  | 70.4 deg  | 65.6 deg  | 62.8 deg  | schematic, backend_loop                 |
-| Start-up                         | <= 5 us      | 0.75 us   | no figure | 0.78 us   | no figure | schematic, startup (sign-off run; the slow and fast runs stop during the ramp, see design notes 4.6); the bench cannot print more than 0.749 or 0.781 us, as its final state is the mean of its last four periods (review R4) |
-| Comparator threshold error       | <= 50 mV     | 37.7 mV   | 13.7 mV*  | 14.2 mV*  | 25.7 mV*  | schematic, comparator_offset, 10 samples (sign-off run at typical; * one run without mismatch, signoff sim of 23 December) |
-| Sine code error (64 conversions) | <= 3 LSB     | 1.76 LSB  | 2.24 LSB  | 7.73 LSB (missed) | no figure | schematic, converter_sine, sign-off run of 23 December; the fast run stopped during the supply ramp (design notes 4.8); the previous revision, with the logic cosimulated, read 6.34 LSB (missed) there |
-| Power                            | <= 6 mW      | 3.79 mW   | -         | -         | -         | schematic, converter_sine, sign-off run of 23 December |
+| Start-up                         | <= 5 us      | 1.009 us  | 1.075 us  | 1.075 us  | no figure | schematic, startup, 32 periods, judged against a final state the run shows (signoff sim); at fast the floor stages still move 0.40 mV a period at the end (2 % at 1.204 us) |
+| Comparator threshold error       | <= 50 mV     | 37.7 mV   | 34.7 mV   | 30.7 mV   | 43.2 mV   | schematic, comparator_offset, 10 samples at each corner (signoff sim) |
+| Sine code error (64 conversions) | <= 3 LSB     | 1.76 LSB  | 2.24 LSB  | 7.73 LSB (missed) | no figure | schematic, converter_sine, sign-off run of 23 December before the repairs; the fast run then stopped during the supply ramp, which now runs through (design notes 4.8); cause of the cold miss in design notes 2.10 |
+| Power                            | <= 6 mW      | 3.79 mW   | -         | -         | -         | schematic, converter_sine, sign-off run of 23 December; the analog supply, the references and vcm, without the logic, which runs as RTL |
+| Bootstrap device voltage (own row) | supply + 1 % | 11.7 mV margin | 10.4 mV | 10.5 mV | 13.1 mV | schematic, bootstrap_stress, inputs 0.3 V past full scale, held phases (signoff sim) |
+| Backend residue error (own row)  | <= 0.1 LSB   | not run   |           |           |           | backend_settle is not in the sign-off run yet (signoff/pending) |
 | Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode, signoff sim of 23 December after the level fix (design notes 3.8): 256.000 LSB each way against 256 ideal, eight levels within 0.0001 LSB of the plan; the row compares with the model's step, which is not built |
 | Model gain agreement, DNL, INL   |              | not built |           |           |           | needs the model                         |
 | Logic bench failures             | 0            | 0         |           |           |           | RTL in Icarus, logic_bench              |
@@ -75,7 +77,9 @@ sign-off command `signoff`.
 | `make test` | runs the measurement tests (pytest), then `signoff run signoff/bamvik.toml` whole, and prints each bench's minutes and `signoff/pending` |
 
 `make test` is what continuous integration runs (`.ci/run`). Longer sweeps
-outside it are `make switch-sweep` (switch resistance at the cold corner).
+outside it are `make switch-sweep` (switch resistance at the cold corner)
+and `make corner-crossings` (each block's shortest bench at four crossings
+of process, supply, temperature and passives, sweeps/crossings.toml).
 
 `signoff` is the project's sign-off command, a tool the project needs but
 does not contain. Only its last line `SIGNOFF PASS` means signed off;
