@@ -311,6 +311,18 @@ nodes and its outputs are found from the OTA's port order. The local-loop
 probes still use the OTA's internal names (vcmfb, gnp, gpp and the devices
 they drive), which hold only while the OTA itself is a schematic.
 
+3.12 Stage-1 loop bench operating point at -40 C
+-----------------------------------------------
+In the sign-off run of this revision the stage-1 loop bench stopped at the
+cold corner, where the transient operating point of its sampling deck ran
+into 'timestep too small', and at the crossing ss, 1.08 V, -40 C its hold
+deck did the same. With either of this revision's circuit changes taken
+back alone (the bootstrapped switch's PMOS on the cascode node, or the
+2 fF on the comparator latch output) the same cold run passed and read
+87.2 deg and 64.42 deg (signoff sim of 23 December), so neither change is
+the cause by itself, and the operating point is marginal. The two rows are
+listed as open until the bench's operating point is made robust.
+
 4. Simulation time
 ==================
 

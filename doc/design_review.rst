@@ -281,7 +281,8 @@ unless stated otherwise.
        switched-capacitor threshold decides correctly at every corner
        (comparator_large) and is not yet in the converter.
      - converter_sine, comparator_large.
-     - Open. See the sine row in the sign-off run.
+     - Open. 7.68 LSB at cold against 3 LSB (sign-off run of this
+       revision); typical 1.72 LSB and slow 2.24 LSB met.
    * - D7
      - test_mode read no forced tag.
      - serious
@@ -302,10 +303,11 @@ unless stated otherwise.
        nodes and outputs from port order (design notes 3.11).
      - tests/test_break_points.py on a netlist with renamed nets;
        mdac1_loop, backend_loop.
-     - Fixed. Margins unchanged: 91.0/65.25, 91.75/68.53, 87.2/64.42 and
+     - Fixed. Margins unchanged in the runs of the change: 91.0/65.25, 91.75/68.53, 87.2/64.42 and
        89.85/62.08 deg (stage 1), 82.63/66.72, 80.78/70.43, 77.61/65.56
-       and 83.7/62.79 deg (backend). The local-loop probes still use the
-       OTA's internal names.
+       and 83.7/62.79 deg (backend). In the sign-off run of this revision
+       the stage-1 bench's operating point failed at cold (signoff/pending).
+       The local-loop probes still use the OTA's internal names.
    * - D9
      - bootstrap_switch XMo1 saw 1.47 to 1.52 V drain-source cold; the power
        row leaves out the logic supply; the loop benches judge D = 0 only.
@@ -318,3 +320,42 @@ unless stated otherwise.
      - Fixed. At most the supply within 1 % in the held phases at every
        corner (1.19 V cold before). At D = +1 typical 92.89 and 65.13 deg;
        at cold the D = +1 operating point failed and gave no figure (open).
+
+4. Corner crossings
+===================
+
+Each block's shortest bench ran once at four crossings of the
+specification's ranges that the sign-off corners leave out (make
+corner-crossings, sweeps/crossings.toml, signoff sim of 23 December,
+schematic). The results are listed below; ota1_gain and startup were not
+run there yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16
+
+   * - Bench (row limit)
+     - ss, 1.08 V, -40 C, typical passives
+     - ff, 1.08 V, 85 C, typical passives
+     - ss, 1.08 V, 85 C, bcs
+     - ff, 1.32 V, -40 C, wcs
+   * - bootstrap_stress margin (>= 0 mV)
+     - 10.5 mV
+     - 10.6 mV
+     - 10.4 mV
+     - 13.1 mV
+   * - comparator_offset, one run (<= 50 mV)
+     - 13.7 mV
+     - 22.2 mV
+     - 12.7 mV
+     - 26.7 mV
+   * - backend_loop (>= 60 deg, local >= 45 deg)
+     - 77.4 / 64.5 deg
+     - 83.1 / 69.7 deg
+     - 79.7 / 68.3 deg
+     - 89.2 / 65.8 deg
+   * - mdac1_loop (>= 60 deg, local >= 45 deg)
+     - operating point failed (listed miss)
+     - 90.6 / 68.9 deg
+     - 89.9 / 68.0 deg
+     - 91.7 / 63.7 deg
