@@ -93,14 +93,17 @@ after the early phase has fixed the sampled charge.
 
 The main figures at the typical corner are listed below. Every figure
 comes from the schematic, in the sign-off run of 23 December (.ci/run on a
-clean clone); the README carries the figures at every corner.
+clean clone); the README carries the figures at every corner. The power
+figure counts the analog supply, the references and the input common-mode
+source; the logic runs as RTL in the converter benches, so its supply is
+not included.
 
 =============================== ============ ============================
 Figure                          Typical      Bench
 =============================== ============ ============================
 Sine code error, 64 conversions 1.76 LSB     converter_sine
 Output codes reached            4 to 1019    converter_sine
-Power (supply and references)   3.79 mW      converter_sine
+Power (analog, without logic)   3.79 mW      converter_sine
 Stage-1 OTA gain in the MDAC    82.8 dB      ota1_gain
 Stage-1 settling error at 30 ns 0.27 LSB     mdac1_settle
 Stage-1 loop margin             91.0 deg     mdac1_loop
