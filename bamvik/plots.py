@@ -86,14 +86,89 @@ def test_mode(folder, output, label):
     figure.savefig(output, dpi=110)
 
 
+def startup(folder, output, label):
+    from bamvik.post import startup as post
+
+    folder = Path(folder)
+    found = results.figures(folder / "run.log")
+    ramp_end, period, supply = results.need(found, "ramp_end_s", "read_period_s", "supply_v")
+    time, data = results.wrdata(folder / "startup.txt", 18)
+    ends = measure.crossings(time, data[:, 1], supply / 2, rising=False)
+    ends = ends[ends > ramp_end + period]
+
+    figure, (ramp, stages) = plt.subplots(2, 1, figsize=(6.4, 6.0), gridspec_kw={"height_ratios": [1, 2.4]})
+    ramp.plot(time * 1e6, data[:, 1], linewidth=0.5, label="p1")
+    ramp.plot(time * 1e6, -data[:, 0] * 1e3, linewidth=0.8, label="supply current (mA)")
+    ramp.axvline(ramp_end * 1e6, color="grey", linewidth=0.6, linestyle="--")
+    ramp.set_ylabel("V, mA")
+    ramp.legend(loc="upper right", fontsize=7)
+    ramp.set_title(f"start-up, {label}", fontsize=10)
+
+    latest = ramp_end
+    for stage in range(1, 9):
+        outp, outn = data[:, 2 * stage], data[:, 2 * stage + 1]
+        reads = ends - 0.5e-9 if stage % 2 == 0 else ends + period / 2 - 0.5e-9
+        reads = reads[reads < time[-1]]
+        common = np.interp(reads, time, (outp + outn) / 2)
+        name = f"stage {stage}"
+        try:
+            when, final, _ = post.settle_time(reads, common, post.CM_STEP_V)
+            latest = max(latest, when)
+        except measure.MeasureError:
+            final, name = common[-1], f"stage {stage}, moving"
+        line, = stages.plot(reads * 1e6, common, "o-", markersize=2, linewidth=0.6, label=name)
+        stages.fill_between([reads[0] * 1e6, reads[-1] * 1e6], final * (1 - post.TOLERANCE),
+                            final * (1 + post.TOLERANCE), color=line.get_color(), alpha=0.08)
+    window = ends[-measure.SLOPE_PERIODS - 1] * 1e6
+    stages.axvspan(window, time[-1] * 1e6, color="grey", alpha=0.15, label="final-state window")
+    stages.axvline(latest * 1e6, color="black", linewidth=0.8, linestyle=":", label="within 2 %")
+    stages.set_xlabel("time (us)")
+    stages.set_ylabel("hold-end common mode (V)")
+    stages.legend(loc="lower right", fontsize=6, ncol=3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+
+
+def bootstrap_stress(folder, output, label):
+    from bamvik.post import bootstrap_stress as post
+
+    folder = Path(folder)
+    found = results.figures(folder / "run.log")
+    judged_from, supply = results.need(found, "judged_from_s", "supply_v")
+    time, data = results.wrdata(folder / "stress.txt", len(post.COLUMNS))
+    wave = dict(zip(post.COLUMNS, data.T))
+    edges = np.concatenate([measure.crossings(time, wave[phase], supply / 2, rising)
+                            for phase in ("p1", "p1b") for rising in (True, False)])
+    near = np.min(np.abs(time[:, None] - edges[None, :]), axis=1) < post.EDGE_S
+    judged = (time >= judged_from) & ~near
+
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    for axis, switch in zip(axes, ("xlo", "xhi")):
+        port = post.BENCH_PORTS[switch]
+        axis.plot(time * 1e9, wave[port[0]], linewidth=0.8, label="input")
+        axis.plot(time * 1e9, wave[f"{switch}.gate"], linewidth=0.8, label="boosted gate")
+        axis.plot(time * 1e9, wave[f"{switch}.mid"], linewidth=0.8, label="pull-down mid")
+        axis.plot(time * 1e9, wave["p1"], linewidth=0.5, color="grey", label="p1")
+        stress = wave[f"{switch}.gate"] - wave[port[0]]
+        axis.plot(time[judged] * 1e9, stress[judged], ".", markersize=1, label="gate - input, judged")
+        axis.axhline(supply * (1 + post.RAIL_ALLOWANCE), color="red", linewidth=0.6, linestyle="--")
+        axis.set_ylabel("V")
+        axis.set_title(f"{switch}, input {post.PLANNED[switch]} V, {label}", fontsize=9)
+        axis.legend(loc="lower right", fontsize=6, ncol=3)
+    axes[-1].set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet figures")
-    parser.add_argument("kind", choices=["sine", "test_mode"])
+    parser.add_argument("kind", choices=["sine", "test_mode", "startup", "bootstrap_stress"])
     parser.add_argument("folder")
     parser.add_argument("output")
     parser.add_argument("--label", default="")
     arguments = parser.parse_args()
-    {"sine": sine, "test_mode": test_mode}[arguments.kind](arguments.folder, arguments.output, arguments.label)
+    {"sine": sine, "test_mode": test_mode, "startup": startup,
+     "bootstrap_stress": bootstrap_stress}[arguments.kind](arguments.folder, arguments.output, arguments.label)
 
 
 if __name__ == "__main__":

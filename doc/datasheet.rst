@@ -116,6 +116,20 @@ Start-up after the supply ramp  0.75 us      startup
    signoff sim of 23 December): the stimulus with the judged samples, the
    words with the fitted sine, and the error of each word.
 
+.. figure:: startup_fast.png
+
+   Start-up at the fast corner, drawn by bamvik/plots.py (schematic, startup, sign-off run of
+   80adf17): the supply current and p1 after the ramp, and each stage's
+   hold-end common mode with its 2 % band and the final-state window. The
+   floor stages still move in the window, so the fast corner has no figure.
+
+.. figure:: bootstrap_stress_cold.png
+
+   Bootstrapped switch at the cold corner, drawn by bamvik/plots.py (schematic, bootstrap_stress,
+   sign-off run of 80adf17), inputs 0.3 V and 0.9 V: the boosted gate, the
+   pull-down node and the gate-source voltage in the judged held phases
+   against the supply plus 1 %.
+
 6. Blocks
 =========
 

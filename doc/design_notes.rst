@@ -84,9 +84,13 @@ at a 0.4 V residue fell from 1.2 % to 0.008 % typical and 0.018 % slow, and
 backend_loop read at least 73.0 deg and 46.5 deg local at every corner. A
 stage-3 chain into a floor stage (typical, scratch deck) then read a gain
 error of 0.085 % but a constant +2.4 mV residue offset for every D, whose
-cause is open. The redesign adds about 320 devices and has not yet run in
-the converter, so the converter keeps the plain folded cascode and the row
-is open.
+cause is open. The redesign adds about 320 devices. In the converter sine
+on its branch (signoff sim of 23 December, commit 5c43aa3, schematic) it
+reads 0.70 LSB at typical and 0.817 LSB at slow, against 1.72 and 2.24 LSB
+with the plain folded cascode, and 7.974 LSB at cold, where the comparator
+cause of section 2.10 remains. Each run took about 60 minutes against 38 to
+43, so the converter keeps the plain folded cascode until the sine's cost
+is brought down, and the row is open.
 
 2.4 Stage-1 booster cascode length
 ----------------------------------
@@ -187,8 +191,25 @@ worst threshold error was 21.4 mV over 10 samples at typical and at most
 comparator against 23 (about 40 % more devices in the converter), about
 45 fF of load a side on each stage output, which took the stage-1 settling
 at cold from 0.43 to 0.485 LSB, and four times the threshold bench's time.
-It has not yet run in the converter, so the converter keeps the
-differential-difference comparator and the sine row stays open at -40 C.
+The converter sine with this comparator (signoff sim of 23 December on
+the comparator branch, commits e6dd118 and d9e70f3, schematic) reads
+1.732 LSB at cold against 7.68 LSB before, 2.663 LSB at slow against 2.24
+LSB, and 3.275 LSB at fast, where the present comparator gives no figure.
+The typical run was stopped before its end. The remaining fast and slow
+errors sit at the ends of the range (code 6 against a fitted 2.7, code
+1017 against 1020.3), not at the odd multiples of 64. Each run took 65 to
+80 minutes against 38 to 43 minutes, because the timing cells, switches and
+extra phases of every comparator add time points as well as devices. The
+converter keeps the differential-difference comparator until the timing
+and the bottom-plate switches are shared within each sub-ADC, which brings
+the cost down, and the sine row stays open at -40 C.
+
+The ramp first stopped the typical and cold runs with 'timestep too
+small' at 40 to 44 ns. With the taps still ramping, vb sits near 0.3 V,
+the input pair is off while the clock is high, and the StrongARM latch
+creeps into regeneration with both sides equal. 1 fF more on xl gives the
+latch a defined power-up state and carried typical through, and cold
+also needed breakpoints every 0.25 ns over the first 300 ns of the deck.
 
 3. Benches
 ==========

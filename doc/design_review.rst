@@ -271,7 +271,9 @@ unless stated otherwise.
        boosted redesign is in design notes 2.3 and not yet in the converter.
      - backend_settle.
      - Open. The bench's first cut ran past 30 minutes at cold and is not
-       in the sign-off run (signoff/pending).
+       in the sign-off run (signoff/pending). With the boosted backend on its
+       branch the sine reads 0.70 LSB typical and 0.817 LSB slow (signoff
+       sim, schematic), at about 60 minutes a run.
    * - D6
      - The sine missed at -40 C: comparators misjudge large inputs at low
        common mode.
@@ -282,7 +284,10 @@ unless stated otherwise.
        (comparator_large) and is not yet in the converter.
      - converter_sine, comparator_large.
      - Open. 7.68 LSB at cold against 3 LSB (sign-off run of this
-       revision); typical 1.72 LSB and slow 2.24 LSB met.
+       revision); typical 1.72 LSB and slow 2.24 LSB met. With the
+       switched-capacitor comparator on its branch the sine reads 1.732 LSB
+       cold, 2.663 LSB slow and 3.275 LSB fast (signoff sim, schematic), at
+       65 to 80 minutes a run, too slow for the CI budget as it stands.
    * - D7
      - test_mode read no forced tag.
      - serious
