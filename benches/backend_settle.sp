@@ -99,11 +99,11 @@ Rib1  ib1 0 30k
 * ---------------------------------------------------------------------------
 Xs2   i2p i2n o2p o2n vrefp vrefn vcmi t3 ib2 pre preb p2 p2b p2e p1 p1b
 + dp2 dpb2 dn2 dnb2 dz2 dzb2 vdd 0 mdac2
-Xa2   i2p i2n t4 t2 p2b p1 0 0 0 hi2 lo2
+Xa2   i2p i2n t4 t2 p2e p1 0 0 0 hi2 lo2
 + dp2 dpb2 dn2 dnb2 dz2 dzb2 vdd 0 subadc
 Xl2   o2p o2n l2p l2n vrefp vrefn vcmi t3 ib3 pre preb p1 p1b p1e p2 p2b
 + dpl2 dpbl2 dnl2 dnbl2 dzl2 dzbl2 vdd 0 mdac3
-Xb2   o2p o2n t4 t2 p1b p2 0 0 0 hil2 lol2
+Xb2   o2p o2n t4 t2 p1e p2 0 0 0 hil2 lol2
 + dpl2 dpbl2 dnl2 dnbl2 dzl2 dzbl2 vdd 0 subadc
 
 * ---------------------------------------------------------------------------
@@ -111,11 +111,11 @@ Xb2   o2p o2n t4 t2 p1b p2 0 0 0 hil2 lol2
 * ---------------------------------------------------------------------------
 Xs3   i3p i3n o3p o3n vrefp vrefn vcmi t3 ib4 pre preb p1 p1b p1e p2 p2b
 + dp3 dpb3 dn3 dnb3 dz3 dzb3 vdd 0 mdac3
-Xa3   i3p i3n t4 t2 p1b p2 0 0 0 hi3 lo3
+Xa3   i3p i3n t4 t2 p1e p2 0 0 0 hi3 lo3
 + dp3 dpb3 dn3 dnb3 dz3 dzb3 vdd 0 subadc
 Xl3   o3p o3n l3p l3n vrefp vrefn vcmi t3 ib5 pre preb p2 p2b p2e p1 p1b
 + dpl3 dpbl3 dnl3 dnbl3 dzl3 dzbl3 vdd 0 mdac_floor
-Xb3   o3p o3n t4 t2 p2b p1 0 0 0 hil3 lol3
+Xb3   o3p o3n t4 t2 p2e p1 0 0 0 hil3 lol3
 + dpl3 dpbl3 dnl3 dnbl3 dzl3 dzbl3 vdd 0 subadc
 
 * ---------------------------------------------------------------------------
@@ -123,11 +123,11 @@ Xb3   o3p o3n t4 t2 p2b p1 0 0 0 hil3 lol3
 * ---------------------------------------------------------------------------
 Xs4   i4p i4n o4p o4n vrefp vrefn vcmi t3 ib6 pre preb p2 p2b p2e p1 p1b
 + dp4 dpb4 dn4 dnb4 dz4 dzb4 vdd 0 mdac_floor
-Xa4   i4p i4n t4 t2 p2b p1 0 0 0 hi4 lo4
+Xa4   i4p i4n t4 t2 p2e p1 0 0 0 hi4 lo4
 + dp4 dpb4 dn4 dnb4 dz4 dzb4 vdd 0 subadc
 Xl4   o4p o4n l4p l4n vrefp vrefn vcmi t3 ib7 pre preb p1 p1b p1e p2 p2b
 + dpl4 dpbl4 dnl4 dnbl4 dzl4 dzbl4 vdd 0 mdac_floor
-Xb4   o4p o4n t4 t2 p1b p2 0 0 0 hil4 lol4
+Xb4   o4p o4n t4 t2 p1e p2 0 0 0 hil4 lol4
 + dpl4 dpbl4 dnl4 dnbl4 dzl4 dzbl4 vdd 0 subadc
 
 * ---------------------------------------------------------------------------
@@ -135,9 +135,9 @@ Xb4   o4p o4n t4 t2 p1b p2 0 0 0 hil4 lol4
 * ---------------------------------------------------------------------------
 Xs8   i8p i8n o8p o8n vrefp vrefn vcmi t3 ib8 pre preb p2 p2b p2e p1 p1b
 + dp8 dpb8 dn8 dnb8 dz8 dzb8 vdd 0 mdac8
-Xa8   i8p i8n t4 t2 p2b p1 0 0 0 hi8 lo8
+Xa8   i8p i8n t4 t2 p2e p1 0 0 0 hi8 lo8
 + dp8 dpb8 dn8 dnb8 dz8 dzb8 vdd 0 subadc
-Xfl   o8p o8n t3 t3 t5 t1 p1b f0 f1 f2 vdd 0 flash
+Xfl   o8p o8n t3 t3 t5 t1 p1e f0 f1 f2 vdd 0 flash
 
 * ---------------------------------------------------------------------------
 * next stages' own loads and wires

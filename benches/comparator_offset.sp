@@ -33,9 +33,9 @@ xladder vrefp vrefn t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 reference_ladder
 * ---------------------------------------------------------------------------
 * Clocks
 * ---------------------------------------------------------------------------
-* clk stands for p1eb of an odd stage: it rises 31.7 ns into each period
+* clk stands for p1e of an odd stage: it falls 31.7 ns into each period
 * (50 %), as p1 is about to fall, and ckh (p2) rises 0.9 ns later.
-vclk    clkx    0       pulse(0 {vdd} 31.6n 0.2n 0.2n 33.3n {period})
+vclk    clkx    0       pulse({vdd} 0 31.6n 0.2n 0.2n 33.3n {period})
 rclk    clkx    clk     50
 vckh    ckhx    0       pulse(0 {vdd} 32.5n 0.2n 0.2n 31.7n {period})
 rckh    ckhx    ckh     50

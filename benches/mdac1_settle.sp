@@ -91,11 +91,11 @@ Xbsp  vinp csp cfp p1 p1b vdd 0 bootstrap_switch
 Xbsn  vinn csn cfn p1 p1b vdd 0 bootstrap_switch
 Xs1   csp cfp csn cfn o1p o1n vrefp vrefn vcmi t3 ib1 pre preb p1 p1b p1e p1eb p2 p2b
 + dp1 dpb1 dn1 dnb1 dz1 dzb1 vdd 0 mdac1_core
-Xa1   vinp vinn t5 t3 p1b p2 0 0 0 hi1 lo1
+Xa1   vinp vinn t5 t3 p1e p2 0 0 0 hi1 lo1
 + dp1 dpb1 dn1 dnb1 dz1 dzb1 vdd 0 subadc
 Xs2   o1p o1n o2p o2n vrefp vrefn vcmi t3 ib2 pre preb p2 p2b p2e p1 p1b
 + dp2 dpb2 dn2 dnb2 dz2 dzb2 vdd 0 mdac2
-Xa2   o1p o1n t4 t2 p2b p1 0 0 0 hi2 lo2
+Xa2   o1p o1n t4 t2 p2e p1 0 0 0 hi2 lo2
 + dp2 dpb2 dn2 dnb2 dz2 dzb2 vdd 0 subadc
 * stage 3's sampling capacitors, 250 fF a side
 XC3p  o2p 0 cap_cmim w=12.7u l=12.7u

@@ -1,7 +1,11 @@
 * ---------------------------------------------------------------------------
 * flash.spice  Three-level flash after stage 8
 * ---------------------------------------------------------------------------
-.subckt flash vip vin tzp tzn thp thn clk f0 f1 f2 vdd vss
+.subckt flash vip vin tzp tzn thp thn se f0 f1 f2 vdd vss
+
+* comparator clock, from the early phase as in the sub-ADC
+xck    clk   se vdd vss sg13g2_inv_2
+xwck   clk   vss cparasitic c=3f
 
 * comparators at -Vref/2, 0 and +Vref/2
 xc0    vip vin thn thp clk r0 r0b vdd vss comparator

@@ -1,8 +1,17 @@
 * ---------------------------------------------------------------------------
 * subadc.spice  Stage sub-ADC with decode and test-mode force
 * ---------------------------------------------------------------------------
-.subckt subadc vip vin thp thn clk ckh force_en force_hi force_lo hi lo
+.subckt subadc vip vin thp thn se ckh force_en force_hi force_lo hi lo
 + dp dpb dn dnb dz dzb vdd vss
+
+* comparator clock
+* The comparators evaluate where this stage's early sampling phase se falls.
+* The summing nodes are then open, so the sampled charge is fixed, and the
+* previous stage still holds the input in closed loop through its feedback
+* capacitor until its main phase ends 0.3 ns (fast) to 0.7 ns (cold) later.
+* Kickback then moves the input by millivolts; on a floating input after the
+* hold it moved both sides about 0.2 V at -40 C.
+xck    clk   se vdd vss sg13g2_inv_2
 
 * comparators at +Vref/4 and -Vref/4
 xhi    vip vin thp thn clk rhi rhib vdd vss comparator
@@ -42,6 +51,7 @@ xdnb   dnb   gn  vdd vss sg13g2_inv_4
 xdzb   dzb   gz  vdd vss sg13g2_inv_4
 
 * wire load
+xwck   clk   vss cparasitic c=3f
 xwhi   chi   vss cparasitic c=3f
 xwlo   clo   vss cparasitic c=3f
 xwno   none  vss cparasitic c=2f

@@ -36,9 +36,9 @@ def stage_deck(dut, ota, load, detector, state, supply):
         text += "\n".join(loops.probed_ota(cells, load_ota, "load")) + "\n" + "\n".join(load_lines) + "\n"
         text += f"Xload op on o2p o2n vrefp vrefn vcmi t3 ib2 pre preb {other} vdd 0 {load}_load\n"
     if detector == "flash":
-        text += "Xdet op on t3 t3 t5 t1 lo f0 f1 f2 vdd 0 flash\n"
+        text += "Xdet op on t3 t3 t5 t1 vdd f0 f1 f2 vdd 0 flash\n"
     else:
-        text += ("Xdet op on t4 t2 lo lo lo lo lo h l a b c d e f vdd 0 subadc\n")
+        text += ("Xdet op on t4 t2 vdd lo lo lo lo h l a b c d e f vdd 0 subadc\n")
     probes = loops.probes("xdut", instance.lower(), ota)
     if state == "hold":
         probes["diff"] = loops.differential("xdut", "op", "on")

@@ -45,7 +45,7 @@ def stage_deck(state, supply, decision=0):
              "vdd 0 mdac1_core_dut\n")
     other = loops.PHASES[loops.OTHER[state]]
     text += f"Xload op on o2p o2n vrefp vrefn vcmi t3 ib2 pre preb {other} vdd 0 mdac2_load\n"
-    text += "Xdet  op on t4 t2 lo lo lo lo lo h l a b c d e f vdd 0 subadc\n"
+    text += "Xdet  op on t4 t2 vdd lo lo lo lo h l a b c d e f vdd 0 subadc\n"
     probes = loops.probes("xdut", ota.lower(), "ota_stage1")
     if state == "hold":
         probes["diff"] = loops.differential("xdut", "op", "on")
