@@ -5,7 +5,7 @@ SIGNOFF  := signoff
 CONFIG   := signoff/bamvik.toml
 PYTHON   := python3
 
-.PHONY: all sine test pytest signoff sweeps switch-sweep corner-crossings clean
+.PHONY: all sine test pytest signoff cost sweeps switch-sweep corner-crossings clean
 
 all: logic
 
@@ -27,6 +27,12 @@ signoff: logic
 	echo "--- bench minutes ---"; \
 	$(PYTHON) -m bamvik.bench_minutes build/signoff/bamvik || status=1; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+# ---------------------------------------------------------------------------
+# simulation cost: MOSFETs by block and the sine deck's first 20 periods
+# ---------------------------------------------------------------------------
+cost:
+	$(SIGNOFF) sim $(CONFIG) sine_cost --corner typical --out build/cost
 
 # ---------------------------------------------------------------------------
 # longer sweeps, outside CI

@@ -29,13 +29,21 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def stdcells():
+    """The kit's logic cells as SPICE subcircuits."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice",
+                "sg13g2_stdcell.spice")
+    if not path.is_file():
+        raise MeasureError(f"the kit's cell netlist {path} is missing")
+    return path
+
+
 def run(name, body, includes=()):
     """Write NAME.sp from the header, the cells, project files and body; run it."""
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     spiceinit(folder)
-    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice",
-                 "sg13g2_stdcell.spice")
+    cells = stdcells()
     lines = [f"Bamvik {name}", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
              f".include {cells}"]
     lines += [f".include {ROOT / path}" for path in includes]
