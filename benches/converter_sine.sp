@@ -56,6 +56,13 @@ Vcm    cm    0 PWL(0 0 {ramp} 0.6)
 Rcm    cm    cm1  5
 Lcm    cm1   vcm  1n
 Ccm    cm1   0    1p
+* Time points every 0.25 ns through the ramp and the first clock period
+* The latches and bias nodes that resolve while the supply rises stopped the
+* solver at sup1 at the cold (40 ns) and slow (57 ns) corners with the
+* default steps. The pulse source below only places breakpoints and drives a
+* resistor; a maximum step over the whole run would cost 35 % more.
+Vbrk   brk   0 PULSE(0 0.1 0 0.25n 0.25n 0.25n 1n 120)
+Rbrk   brk   0 1k
 Vck    ck    0 PULSE(0 {vdd} {tclock} 200p 200p {period/2-200p} {period})
 Rck    ck    clk  50
 * each input side is the common-mode ramp plus its half of the sine

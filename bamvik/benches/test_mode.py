@@ -122,6 +122,11 @@ Vcm    cm    0 PWL(0 0 100n 0.6)
 Rcm    cm    cm1  5
 Lcm    cm1   vcm  1n
 Ccm    cm1   0    1p
+* Time points every 0.25 ns through the ramp and the first clock period,
+* where latches and bias nodes resolving in the rising supply stopped the
+* solver in the sine bench; the source only places breakpoints.
+Vbrk   brk   0 PULSE(0 0.1 0 0.25n 0.25n 0.25n 1n 170)
+Rbrk   brk   0 1k
 Vck    ck    0 PULSE(0 {supply} {TCLOCK} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD})
 Rck    ck    clk  50
 Vip    ip    0 {inp}
