@@ -19,6 +19,12 @@ TRACK_MV = 5.0
 EDGE_S = 1.0e-9
 RAIL_ALLOWANCE = 0.01
 
+# The kit's safe operating area of its low-voltage MOS devices: VGS_MAX,
+# VGD_MAX and VDS_MAX in the parameter sets of the SG13G2 MOS model library
+# (low-voltage devices, safe-operating-area check). It holds at every
+# instant, clock edges included.
+SOA_V = 1.6
+
 
 def transistors(netlist):
     """(name, drain, gate, source, bulk) of each MOSFET in bootstrap_switch."""
@@ -70,7 +76,7 @@ def main():
         if np.max(np.abs(sampled - held)) > TRACK_MV * 1e-3:
             raise measure.MeasureError(f"{switch} does not track its input")
 
-    worst, worst_name, junction, edge = 0.0, "", 0.0, 0.0
+    worst, worst_name, junction, edge, edge_name, gate_bulk = 0.0, "", 0.0, 0.0, "", 0.0
     for switch, ports in BENCH_PORTS.items():
         nets = dict(zip(PORTS, ports))
         nets.update({net: f"{switch}.{net}" for net in INTERNAL})
@@ -85,15 +91,23 @@ def main():
                 peak = float(np.max(across[held_window]))
                 if peak > worst:
                     worst, worst_name = peak, f"{switch}.{name} v{first}{second}"
-                edge = max(edge, float(np.max(across[window])))
+                peak = float(np.max(across[window]))
+                if peak > edge:
+                    edge, edge_name = peak, f"{switch}.{name} v{first}{second}"
             junction = max(junction, float(np.max(np.abs(volts["d"] - volts["b"])[window])))
+            gate_bulk = max(gate_bulk, float(np.max(np.abs(volts["g"] - volts["b"])[window])))
 
     print(f"worst_v = {worst:.4f}")
     print(f"edge_v = {edge:.4f}")
     print(f"junction_v = {junction:.4f}")
     # A device between the rails sees the supply plus its clock's ringing.
+    print(f"gate_bulk_v = {gate_bulk:.4f}")
     print(f"margin_mv = {(supply * (1 + RAIL_ALLOWANCE) - worst) * 1e3:.1f}")
     print(f"worst device: {worst_name}")
+    # Edges included. Drain to bulk and gate to bulk are printed and not
+    # judged here; they are open against the kit's 1.6 V (signoff/pending).
+    print(f"soa_margin_mv = {(SOA_V - edge) * 1e3:.1f}")
+    print(f"worst device at any instant: {edge_name}")
 
 
 if __name__ == "__main__":
