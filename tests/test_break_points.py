@@ -6,6 +6,7 @@ import pytest
 from bamvik import loop
 from bamvik.benches import loops
 from bamvik.measure import MeasureError
+from bamvik.spicerun import ROOT
 
 # An extraction keeps the ports and the cell names but renames nets and
 # renumbers devices, here in the pattern that Magic writes.
@@ -48,6 +49,21 @@ def test_probed_copy_breaks_only_the_amplifier_pins():
     assert len(keepers) == 4
 
 
+def test_keepers_give_the_low_frequency_feedback_factor_of_the_gain_row():
+    # the stage-1 loop gain row's limit is the OTA gain row times this 2/9
+    text = (ROOT / "spice/mdac1_core.spice").read_text() + (ROOT / "spice/ota_stage1.spice").read_text()
+    lines, _ = loops.probed_mdac(text, "mdac1_core", "ota_stage1", "dut")
+    _, nets = loops.break_points(text, "mdac1_core", "ota_stage1")
+    for summing in (nets["vinp"], nets["vinn"]):
+        conductance = {}
+        for fields in (line.split() for line in lines if line[0] in "Rr"):
+            if summing in fields[1:3]:
+                other = fields[2] if fields[1] == summing else fields[1]
+                conductance[other] = conductance.get(other, 0) + 1 / float(fields[3])
+        feedback = sum(value for node, value in conductance.items() if node.startswith("cf"))
+        assert feedback / sum(conductance.values()) == pytest.approx(2 / 9)
+
+
 def test_renamed_output_net_is_followed():
     renamed = EXTRACTED.replace(" voutp voutn vocm ibias pre preb p1 ", " n_7 voutn vocm ibias pre preb p1 ")
     renamed = renamed.replace("X11 cfp p2 voutp", "X11 cfp p2 n_7")
@@ -73,3 +89,58 @@ def test_includes_are_read_in_place(tmp_path):
     (tmp_path / "core.spice").write_text(EXTRACTED)
     (tmp_path / "cells.spice").write_text(f".include {tmp_path / 'core.spice'}\n")
     assert "X17" in loop.netlist_text(tmp_path / "cells.spice")
+
+
+# ---------------------------------------------------------------------------
+# bootstrap-switch keeper and operating-point read-back
+# ---------------------------------------------------------------------------
+SWITCH = """
+.subckt bootstrap_switch vin outs outf ck ckb vdd vss
+XMs outs gate vin vss sg13_lv_nmos w=16u l=0.13u
+X7 a_5_9# a_3_1# cap_cmim w=18u l=18u
+XMc a_5_9# gate vdd a_5_9# sg13_lv_pmos w=2u l=0.13u
+.ends bootstrap_switch
+"""
+
+
+def test_keeper_holds_the_supply_across_the_boost_capacitor():
+    lines, name = loops.kept_switch(SWITCH)
+    assert name == "bootstrap_switch_kept"
+    assert lines[0].split()[1] == name and lines[-1] == f".ends {name}"
+    assert "EkX7 keep_X7 a_3_1# vdd vss 1" in lines
+    assert f"RkX7 keep_X7 a_5_9# {loops.KEEP}" in lines
+
+
+def test_keeper_needs_exactly_one_capacitor():
+    with pytest.raises(MeasureError):
+        loops.kept_switch(SWITCH.replace("cap_cmim", "cap_other"))
+    doubled = SWITCH.replace("XMc ", "X8 a_5_9# vss cap_cmim w=2u l=2u\nXMc ")
+    with pytest.raises(MeasureError):
+        loops.kept_switch(doubled)
+
+
+LOG = """Note: Starting dynamic gmin stepping
+v(csp) = 5.999982e-01
+v(inp) = 6.000000e-01
+v(inn) = 4.530000e-01
+"""
+
+
+def test_operating_point_is_read_back_by_node():
+    assert loops.operating_point(LOG, ["csp", "inn"]) == {"csp": 0.5999982, "inn": 0.453}
+
+
+def test_operating_point_missing_or_doubled_fails():
+    with pytest.raises(MeasureError):
+        loops.operating_point(LOG, ["csn"])
+    with pytest.raises(MeasureError):
+        loops.operating_point(LOG + "v(inp) = 6.1e-01\n", ["inp"])
+    with pytest.raises(MeasureError):
+        loops.operating_point("v(csp) = nan\n", ["csp"])
+
+
+def test_control_prints_operating_point_before_the_first_sweep():
+    probe = loops.differential("xdut", "op", "on")
+    text = loops.control({"hold_diff": probe}, report=["csp", "inp"]).splitlines()
+    assert text[:4] == [".control", "op", "print v(csp)", "print v(inp)"]
+    assert text.index("print v(inp)") < next(i for i, line in enumerate(text) if line.startswith("ac "))

@@ -9,11 +9,13 @@
 # act below about 100 kHz, far under every loop's crossover. They are kept
 # low enough that junction leakage of a few nA moves no node by more than
 # tens of mV.
+import math
 import os
+import re
 
 from bamvik import measure
 from bamvik.loop import (add_lines, devices_on, instances_of, middlebrook, netlist_text,
-                         pin_nets, rename_subckt, replace_model, replace_node, subckt)
+                         pin_nets, ports, rename_subckt, replace_model, replace_node, subckt)
 from bamvik.spicerun import ROOT
 
 KEEP = "1e8"
@@ -95,6 +97,28 @@ def probed_mdac(text, name, ota, tag, probe=True):
     return add_lines(lines, extra), instance
 
 
+def kept_switch(text, name="bootstrap_switch", tag="kept"):
+    """Bootstrapped-switch copy with a keeper across its boost capacitor.
+
+    Returns the lines and the copy's name.
+    """
+    lines = rename_subckt(subckt(text, name), f"{name}_{tag}")
+    found = instances_of(lines, "cap_cmim")
+    if len(found) != 1:
+        raise measure.MeasureError(f"{name} holds {len(found)} capacitors, not the one boost capacitor")
+    capacitor, (top, bottom) = found[0]
+    supplies = [port for port in ports(lines) if port.lower() in ("vdd", "vss")]
+    if len(supplies) != 2:
+        raise measure.MeasureError(f"{name} has no vdd and vss ports")
+    # In a static on state the boost capacitor's plates reach only gates,
+    # junctions and the off recharge devices, so its charge is undefined and
+    # at -40 C the operating point settled with the switch off. The keeper
+    # holds the charge that the off phase leaves, the supply across it.
+    extra = [f"Ek{capacitor} keep_{capacitor} {bottom} vdd vss 1",
+             f"Rk{capacitor} keep_{capacitor} {top} {KEEP}"]
+    return add_lines(lines, extra), f"{name}_{tag}"
+
+
 # ---------------------------------------------------------------------------
 # measurements: probe sources, driver and load nodes
 # ---------------------------------------------------------------------------
@@ -114,9 +138,13 @@ def differential(dut, out_p, out_n):
                 x=[f"{dut}.probe_xp", f"{dut}.probe_xn"], y=[out_p, out_n])
 
 
-def control(loops, frequencies="dec 40 1e3 2e10"):
-    """Two AC runs a loop, each writing its ratios' ingredients."""
+def control(loops, frequencies="dec 40 1e3 2e10", report=()):
+    """Two AC runs a loop, each writing its ratios' ingredients.
+
+    The operating-point voltages of the `report` nodes go to the log.
+    """
     lines = [".control", "op"]
+    lines += [f"print v({node})" for node in report]
     for name, probe in loops.items():
         for mode in ("v", "i"):
             for device in probe[mode]:
@@ -133,6 +161,23 @@ def control(loops, frequencies="dec 40 1e3 2e10"):
                 lines.append(f"alter @{device}[acmag]=0")
     lines.append(".endc")
     return "\n".join(lines)
+
+
+def operating_point(log, nodes):
+    """Voltages of `nodes` as the control section printed them after its op."""
+    found = {}
+    for node in nodes:
+        matches = re.findall(rf"^\s*v\({re.escape(node)}\)\s*=\s*(\S+)\s*$", log,
+                             re.MULTILINE | re.IGNORECASE)
+        if len(matches) != 1:
+            raise measure.MeasureError(f"operating point of {node}: {len(matches)} values in the log, not one")
+        try:
+            found[node] = float(matches[0])
+        except ValueError:
+            found[node] = float("nan")
+        if not math.isfinite(found[node]):
+            raise measure.MeasureError(f"operating point of {node}: {matches[0]} is not a number")
+    return found
 
 
 def complex_columns(path, count):
@@ -158,12 +203,12 @@ def loop_gain(folder, name, sides):
     return frequency, middlebrook(tv, ti)
 
 
+def gains(folder, loops):
+    return {name: loop_gain(folder, name, len(probe["x"])) for name, probe in loops.items()}
+
+
 def margins(folder, loops):
-    found = {}
-    for name, probe in loops.items():
-        frequency, gain = loop_gain(folder, name, len(probe["x"]))
-        found[name] = measure.phase_margin(frequency, gain)
-    return found
+    return {name: measure.phase_margin(*curve) for name, curve in gains(folder, loops).items()}
 
 
 # ---------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ===========================================================================
-# mdac1_loop.py  Stage-1 MDAC loop margins, stage 2 as load
+# mdac1_loop.py  Stage-1 MDAC loop gains and margins, stage 2 as load
 # ===========================================================================
 import os
 import sys
@@ -28,6 +28,22 @@ IDLE = "lo hi lo hi lo hi"
 # failed, so that case has no figure yet.
 BOOTSTRAP = {"hold": "lo hi", "sampling": "hi lo"}
 
+# Each bottom plate against the input its switch samples
+SAMPLED = {"csp": "inp", "cfp": "inp", "csn": "inn", "cfn": "inn"}
+
+# An on switch carries only nA of leakage and keeper current through its
+# 90 ohm, a few microvolts. Without the boost keeper the switch was off at
+# -40 C and left the plate 147 mV from its input.
+SAMPLED_TOLERANCE = 2e-3
+
+# Loop gains are read at 1 kHz, the sweep's first point, where every curve is
+# flat (the differential loop moves 0.05 dB up to 2 kHz at -40 C). There the
+# keepers set the differential feedback factor, not the capacitors: 25 Mohm
+# across each Cs and Cf and 10 Mohm from each summing node to vcmi give 2/9,
+# against 0.45 for the capacitors at the crossover. The keepers are ideal
+# resistors, so 2/9 holds at every corner.
+GAIN_HZ = 1e3
+
 
 def stage_deck(state, supply, decision=0):
     cells = loops.netlist()
@@ -38,8 +54,10 @@ def stage_deck(state, supply, decision=0):
     text += "\n".join(loops.probed_ota(cells, "ota_stage2", "load") + load_lines) + "\n"
     text += loops.sources(supply)
     text += "Vcm   cm 0 0.6\nRcmp  cm inp 50\nRcmn  cm inn 50\n"
-    text += f"Xbsp  inp csp cfp {BOOTSTRAP[state]} vdd 0 bootstrap_switch\n"
-    text += f"Xbsn  inn csn cfn {BOOTSTRAP[state]} vdd 0 bootstrap_switch\n"
+    switch_lines, switch = loops.kept_switch(cells)
+    text += "\n".join(switch_lines) + "\n"
+    text += f"Xbsp  inp csp cfp {BOOTSTRAP[state]} vdd 0 {switch}\n"
+    text += f"Xbsn  inn csn cfn {BOOTSTRAP[state]} vdd 0 {switch}\n"
     switches = DECISIONS[decision] if state == "hold" else IDLE
     text += (f"Xdut  csp cfp csn cfn op on vrefp vrefn vcmi t3 ib1 pre preb {PHASES[state]} {switches} "
              "vdd 0 mdac1_core_dut\n")
@@ -52,6 +70,52 @@ def stage_deck(state, supply, decision=0):
     return text, probes
 
 
+def check_sampled(log):
+    """Fail unless every bottom plate sits at its input at the operating point."""
+    volts = loops.operating_point(log, list(SAMPLED) + sorted(set(SAMPLED.values())))
+    errors = {plate: volts[plate] - volts[source] for plate, source in SAMPLED.items()}
+    worst = max(errors, key=lambda plate: abs(errors[plate]))
+    print(f"sampled_error_mv = {1e3 * errors[worst]:.3f}")
+    if abs(errors[worst]) > SAMPLED_TOLERANCE:
+        raise measure.MeasureError(
+            f"sampling deck: {worst} sits {1e3 * errors[worst]:.1f} mV from its input at the operating "
+            f"point (at most {1e3 * SAMPLED_TOLERANCE:.0f} mV), so its switch is not on")
+
+
+def loop_figures(curves):
+    """Each loop's gain at GAIN_HZ and, where its gain falls through one, its margin.
+
+    Returns the figures by name and, by loop, why a margin was left out.
+    """
+    figures, unread = {}, {}
+    for key, curve in curves.items():
+        figures[f"{key}_gain_db"] = measure.gain_db_at(*curve, GAIN_HZ)
+    for key, curve in curves.items():
+        try:
+            margin, crossing = measure.phase_margin(*curve)
+        except measure.MeasureError as error:
+            unread[key] = str(error)
+            continue
+        figures[f"{key}_deg"] = margin
+        figures[f"{key}_crossing_mhz"] = crossing / 1e6
+    return figures, unread
+
+
+def row_figures(names, figures, unread):
+    """Loop gain, differential margin and least local margin, each only if all its loops were read."""
+    rows = {}
+    differential = [name for name in names if name.endswith("_diff")]
+    local = [name for name in names if not name.endswith("_diff")]
+    if len(differential) != 1 or not local:
+        raise measure.MeasureError(f"expected one differential loop and local loops, got {', '.join(names)}")
+    rows["loop_gain_db"] = figures[f"{differential[0]}_gain_db"]
+    if differential[0] not in unread:
+        rows["phase_margin_deg"] = figures[f"{differential[0]}_deg"]
+    if not any(name in unread for name in local):
+        rows["local_phase_margin_deg"] = min(figures[f"{name}_deg"] for name in local)
+    return rows
+
+
 def main():
     env = spicerun.environment()
     supply = float(env["SIGNOFF_VDD"])
@@ -60,23 +124,31 @@ def main():
     if decision not in DECISIONS:
         raise measure.MeasureError(f"decision {decision} is not -1, 0 or +1")
     print(f"decision = {decision}")
-    worst_local = None
-    margin_diff = None
+
+    names, figures, unread = [], {}, {}
     for state in ("hold", "sampling"):
         text, probes = stage_deck(state, supply, decision)
         named = {f"{state}_{key}": value for key, value in probes.items()}
-        spicerun.run(f"stage1_{state}", text + loops.control(named), includes=("spice/subadc.spice",))
-        for key, (margin, crossing) in loops.margins(folder, named).items():
-            print(f"{key}_deg = {margin:.2f}")
-            print(f"{key}_crossing_mhz = {crossing / 1e6:.2f}")
-            if key.endswith("_diff"):
-                margin_diff = margin
-            else:
-                worst_local = margin if worst_local is None else min(worst_local, margin)
-    if margin_diff is None or worst_local is None:
-        raise measure.MeasureError("a loop was not measured")
-    print(f"phase_margin_deg = {margin_diff:.2f}")
-    print(f"local_phase_margin_deg = {worst_local:.2f}")
+        report = list(SAMPLED) + sorted(set(SAMPLED.values())) if state == "sampling" else []
+        log = spicerun.run(f"stage1_{state}", text + loops.control(named, report=report),
+                           includes=("spice/subadc.spice",))
+        if state == "sampling":
+            check_sampled(log)
+
+        found, missed = loop_figures(loops.gains(folder, named))
+        for key, value in found.items():
+            print(f"{key} = {value:.2f}")
+        names += list(named)
+        figures.update(found)
+        unread.update(missed)
+
+    # A loop whose gain never crosses one has no margin, and the row that
+    # reads it is left without a figure. The bench still ends normally, so
+    # that the loop gain it did read is judged.
+    for key, reason in unread.items():
+        print(f"mdac1_loop: {key} has no phase margin: {reason}", file=sys.stderr)
+    for key, value in row_figures(names, figures, unread).items():
+        print(f"{key} = {value:.2f}")
 
 
 if __name__ == "__main__":
