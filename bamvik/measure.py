@@ -115,6 +115,22 @@ def phase_margin(frequency, loop_gain):
     return float(180 + math.degrees(phase_at)), float(crossing)
 
 
+def gain_db_at(frequency, loop_gain, at):
+    """|T| in dB at frequency `at`, interpolated on log frequency inside the sweep."""
+    frequency = _finite_array(frequency, "frequency", minimum=2)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if loop_gain.shape != frequency.shape or not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("loop gain missing, garbled or of the wrong length")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must rise")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude == 0):
+        raise MeasureError("loop gain is exactly zero somewhere in the sweep")
+    return float(np.interp(math.log10(at), np.log10(frequency), 20 * np.log10(magnitude)))
+
+
 # ---------------------------------------------------------------------------
 # settling
 # ---------------------------------------------------------------------------

@@ -118,6 +118,28 @@ def test_phase_margin_rejects_inverted_or_missing_loop():
         measure.phase_margin(frequency, 0.5 * np.ones(frequency.size))
 
 
+def test_gain_at_low_frequency_of_two_pole_loop():
+    frequency = np.logspace(3, 10, 281)
+    gain = two_pole_loop(frequency)
+    # 80 dB less the first pole's 3.01 dB at its own frequency
+    assert measure.gain_db_at(frequency, gain, 1e3) == pytest.approx(80 - 10 * math.log10(1.01), abs=1e-6)
+    assert measure.gain_db_at(frequency, gain, 1e4) == pytest.approx(80 - 10 * math.log10(2), abs=0.01)
+    assert measure.gain_db_at(frequency, 1e-6 * gain, 1e3) == pytest.approx(-40.04, abs=0.01)
+
+
+def test_gain_at_outside_sweep_or_of_garbage_fails():
+    frequency = np.logspace(3, 10, 281)
+    gain = two_pole_loop(frequency)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_db_at(frequency, gain, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_db_at(frequency, gain[:-1], 1e3)
+    broken = gain.copy()
+    broken[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.gain_db_at(frequency, broken, 1e3)
+
+
 # ---------------------------------------------------------------------------
 # settling and worst case
 # ---------------------------------------------------------------------------
