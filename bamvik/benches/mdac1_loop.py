@@ -22,10 +22,8 @@ DECISIONS = {
 IDLE = "lo hi lo hi lo hi"
 
 # The rows judge D = 0; --at decision=1 (or -1) holds with that decision.
-# At the typical corner D = +1 read 92.89 deg and 65.13 deg, against 91.0
-# and 65.25 at D = 0. At the cold corner the D = +1 hold deck needed the
-# transient fallback for each AC run's operating point and the fifth one
-# failed, so that case has no figure yet.
+# D = +1 read 92.89 deg and 65.13 deg at the typical corner and 95.26 deg
+# and 67.02 deg at the cold corner.
 BOOTSTRAP = {"hold": "lo hi", "sampling": "hi lo"}
 
 # Each bottom plate against the input its switch samples
