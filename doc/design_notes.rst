@@ -334,15 +334,33 @@ they drive), which hold only while the OTA itself is a schematic.
 
 3.12 Stage-1 loop bench operating point at -40 C
 -----------------------------------------------
-In the sign-off run of this revision the stage-1 loop bench stopped at the
-cold corner, where the transient operating point of its sampling deck ran
-into 'timestep too small', and at the crossing ss, 1.08 V, -40 C its hold
-deck did the same. With either of this revision's circuit changes taken
-back alone (the bootstrapped switch's PMOS on the cascode node, or the
-2 fF on the comparator latch output) the same cold run passed and read
-87.2 deg and 64.42 deg (signoff sim of 23 December), so neither change is
-the cause by itself, and the operating point is marginal. The two rows are
-listed as open until the bench's operating point is made robust.
+In a static sampling state the bootstrapped switch's boost capacitor reaches
+only gates, junctions and the off recharge devices, so its charge has no DC
+path. At the cold corner the operating point failed, and with rshunt alone
+it settled with the input switch off (gate 0.816 V), the sampled node at
+0.453 V against 0.600 V. The bench now places a keeper across the boost
+capacitor, the supply held across it behind 100 Mohm, and fails unless
+every bottom plate is within 2 mV of its input at the operating point.
+Without the keeper that check stops the bench with a plate 146.7 mV from
+its input.
+
+With the keeper the cold corner reads 87.20 deg and 64.42 deg with the
+sampled nodes 0.7 uV from their inputs, and typical is unchanged at 91.00
+deg and 65.25 deg. D = +1 at cold reads 95.26 deg and 67.02 deg, and the
+crossing ss, 1.08 V, -40 C reads 86.88 deg and 64.30 deg (signoff sim of 23
+December, schematic, about 1 minute each).
+
+The bench also prints each loop's gain at 1 kHz. There the keepers (25
+Mohm across each Cs and Cf, 10 Mohm from each summing node to vcmi) set the
+differential feedback factor at 2/9, not the capacitors' 0.45, so the
+project's row stage1_loop_gain asks for 72 dB + 20 log10(2/9) = 58.94 dB.
+It reads 66.97, 62.94, 66.29 and 70.54 dB at typical, slow, cold and fast.
+The bench reads 1 to 2.5 dB below the gain bench's figure times 2/9, which
+is taken to be the keepers' resistive load on the output; that cause was
+not checked. A loop whose gain never falls through one leaves only its
+margin out, so its gain is still judged. With the booster's inputs swapped
+the row reads 10.05 dB at typical and 10.62 dB at cold, so the planted fault
+is caught in about a minute a corner instead of 16.
 
 4. Simulation time
 ==================
