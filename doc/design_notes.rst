@@ -161,7 +161,21 @@ reads at most the supply, within 1 %, across any device's gate-source,
 gate-drain and drain-source in the held phases at every corner, against
 1.19 V cold before the change. At the turn-off edge the upper device still
 sees 1.53 to 1.59 V for about 100 ps, while its gate discharges through it.
-The bench prints that peak as edge_v and does not gate it.
+
+The kit's MOS model library gives its low-voltage devices a safe operating
+area of 1.6 V for gate-source, gate-drain, drain-source, gate-bulk and
+drain-bulk (VGS_MAX to VDB_MAX in the low-voltage parameter sets), so the
+project's row bootstrap_edge judges the first three at every instant, clock
+edges included. The worst is XMo1's drain-source at the turn-off edge, 1.566
+V typical, 1.527 V slow and 1.559 V cold, and at fast XMpd's gate-source,
+1.593 V, as the bottom plate undershoots when the clock falls; the margins
+are 33.8, 72.8, 41.3 and 7.1 mV (bootstrap_stress, signoff sim of 23
+December, schematic). The bootstrapped gate sits at the input plus the
+boost above the substrate, so the gate-bulk of the sampling devices and the
+drain-bulk of XMo1 and XMi reach 1.81 V cold and 1.99 V fast, over the
+kit's 1.6 V. Those two are printed (junction_v, gate_bulk_v), not judged,
+and listed as open in signoff/pending; devices in an isolated p-well tied
+to the input would remove them and are not drawn.
 
 2.10 Comparators at large inputs and low common mode
 ----------------------------------------------------
