@@ -8,6 +8,10 @@ from bamvik.benches import loops
 
 MDAC = "spice/mdac.spice"
 
+# Loop gains are read at 1 kHz, where the keepers, not the capacitors, set
+# the feedback factor (as in the stage-1 loop bench).
+GAIN_HZ = 1e3
+
 # stage, the MDAC under test, its OTA, and what loads it
 STAGES = [
     ("stage2", "mdac2", "ota_stage2", "mdac3", "comparators"),
@@ -56,8 +60,11 @@ def main():
             name = f"{stage}_{state}"
             spicerun.run(name, text + loops.control({f"{name}_{k}": v for k, v in probes.items()}),
                          includes=("spice/subadc.spice", "spice/flash.spice"))
-            for key, (margin, crossing) in loops.margins(
-                    folder, {f"{name}_{k}": v for k, v in probes.items()}).items():
+            curves = loops.gains(folder, {f"{name}_{k}": v for k, v in probes.items()})
+            for key, curve in curves.items():
+                print(f"{key}_gain_db = {measure.gain_db_at(*curve, GAIN_HZ):.2f}")
+            for key, curve in curves.items():
+                margin, crossing = measure.phase_margin(*curve)
                 print(f"{key}_deg = {margin:.2f}")
                 print(f"{key}_crossing_mhz = {crossing / 1e6:.2f}")
                 if key.endswith("_diff"):

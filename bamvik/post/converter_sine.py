@@ -43,11 +43,12 @@ def sampled_input(folder):
 def started_up(folder):
     """Largest share by which a stage's common mode at the first sample differs from its final value.
 
-    Each stage is read 0.5 ns before the end of its hold. The read fails unless
-    every stage's last hold before the first judged sample is within the
-    start-up row's 2 % of its final value. The common mode moves with each
-    conversion's D (stage 1 by about 3.5 mV), so the final value is the mean
-    of the run's last STARTED_PERIODS holds.
+    Each stage is read 0.5 ns before the end of its hold. A stage's common
+    mode moves with its D, by up to 18 mV at stage 3 cold, so each hold is
+    compared with the hold 64 periods later, which converts the same input:
+    the mean of the STARTED_PERIODS holds up to the first judged sample must
+    lie within the start-up row's 2 % of the mean of the same holds 64
+    periods on.
     """
     found = results.figures(folder / "run.log")
     first, period, supply = results.need(found, "read_first_s", "read_period_s", "supply_v")
@@ -58,11 +59,14 @@ def started_up(folder):
     for stage in range(1, 9):
         reads = ends - 0.5e-9 if stage % 2 == 0 else ends + period / 2 - 0.5e-9
         reads = reads[reads < time[-1]]
+        if np.any(np.abs(np.diff(reads) - period) > 0.01 * period):
+            raise measure.MeasureError(f"stage {stage}: holds are not one period apart")
         common = np.interp(reads, time, (data[:, 2 * stage - 1] + data[:, 2 * stage]) / 2)
-        before = common[reads < first_sample]
-        if before.size < 1 or common.size < 2 * STARTED_PERIODS:
+        last = int(np.count_nonzero(reads < first_sample)) - 1
+        if last + 1 < STARTED_PERIODS or last + CONVERSIONS >= common.size:
             raise measure.MeasureError(f"stage {stage}: too few holds around the first sample")
-        start, final = before[-1], common[-STARTED_PERIODS:].mean()
+        start = common[last + 1 - STARTED_PERIODS:last + 1].mean()
+        final = common[last + 1 - STARTED_PERIODS + CONVERSIONS:last + 1 + CONVERSIONS].mean()
         share = abs(start - final) / final
         if share > STARTED_SHARE:
             raise measure.MeasureError(f"stage {stage} common mode still {share:.1%} from its final "
