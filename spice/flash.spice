@@ -13,7 +13,17 @@ xc1    vip vin tzp tzn clk r1 r1b vdd vss comparator
 xc2    vip vin thp thn clk r2 r2b vdd vss comparator
 
 * outputs
-xo0    f0  r0 vdd vss sg13g2_buf_1
-xo1    f1  r1 vdd vss sg13g2_buf_1
-xo2    f2  r2 vdd vss sg13g2_buf_1
+* Each code pin is inverted from the comparator's complementary output,
+* with a buf_1's output devices. The 5 fF on the true output keeps it the
+* more loaded side, as it was with a buffer there, so that the output latch
+* still powers up into a defined state.
+xo0n   f0  r0b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
+xo0p   f0  r0b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
+xo1n   f1  r1b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
+xo1p   f1  r1b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
+xo2n   f2  r2b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.25p ad=0.25p ps=2.16u pd=2.16u
+xo2p   f2  r2b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.92u pd=2.92u
+xwo0   r0  vss cparasitic c=5f
+xwo1   r1  vss cparasitic c=5f
+xwo2   r2  vss cparasitic c=5f
 .ends flash
