@@ -225,6 +225,48 @@ creeps into regeneration with both sides equal. 1 fF more on xl gives the
 latch a defined power-up state and carried typical through, and cold
 also needed breakpoints every 0.25 ns over the first 300 ns of the deck.
 
+2.11 Sub-ADCs sense while the previous stage still holds
+-------------------------------------------------------
+The cause of section 2.10 is kickback onto a comparator input that nothing
+drives: the comparators were clocked as the previous stage's hold switches
+opened, so the node carried only the comparators' gates and the open OTA
+output. Each sub-ADC and the flash are now clocked where their own stage's
+early sampling phase falls (an inv_2 in each sub-ADC inverts it). The
+summing nodes have then opened, so the sampled charge is fixed, and the
+previous stage still holds its output in closed loop through its feedback
+capacitor until the main phase ends 0.30 ns (fast) to 0.72 ns (cold) later.
+The kickback then moves the input by millivolts, and the regeneration may
+run on past the end of the hold. The comparator is unchanged (23 devices).
+
+The converter sine (signoff sim of 23 December, schematic) reads 1.658 LSB
+at cold against 7.68 LSB before, 2.106 LSB at slow, 1.719 LSB at typical
+and 3.021 LSB at fast. The fast miss is not a comparator fault: stage by
+stage, the settled residue of each stage against twice its held input less
+its applied DAC step (read from the run's own stage outputs) shows stage 3
+at a closed-loop gain of 1.9715 and 18.6 mV short at full residue swing,
+2.97 LSB at the input, against 1.9884 and 7.6 mV (1.22 LSB) at typical;
+the errors sit at the ends of the code range (6 against a fitted 3.0, 1017
+against 1020.0). That is the backend gain of section 2.3 (row
+backend_settle), and the row stays open at fast.
+
+2.12 Sub-ADC logic from hand-sized devices
+------------------------------------------
+Each sub-ADC built its force multiplexers, buffers, decode and drivers from
+kit logic cells, 78 of its 124 devices, and a kit cell's device costs a
+transient as much as an amplifier's. The force path is now two
+transmission gates a bit with one inverter for the enable, each code pin is
+two inverters, the D = +1 and D = -1 controls are three-high NAND stacks
+with the hold phase at the top of each stack, D = 0 is a transmission-gate
+XOR into a two-high stack, and each control's complement is its gate's own
+output with the control one inverter later. The flash's code pins are
+single inverters from the comparators' complementary outputs, with 5 fF on
+each true output to keep the latch's power-up state of section 4.8. A
+sub-ADC now has 92 devices (46 in its comparators) and the converter 1,534
+MOSFETs against 1,812 (flattened, `make cost`). The typical sine reads
+1.719 LSB with it against 1.721 LSB before, and the cold sine gives the
+same 64 words as the kit-cell sub-ADC (signoff sim of 23 December,
+schematic).
+
 3. Benches
 ==========
 
@@ -375,6 +417,22 @@ not checked. A loop whose gain never falls through one leaves only its
 margin out, so its gain is still judged. With the booster's inputs swapped
 the row reads 10.05 dB at typical and 10.62 dB at cold, so the planted fault
 is caught in about a minute a corner instead of 16.
+
+3.13 Start-up judged against the same input
+--------------------------------------------
+The sine post compared each stage's common mode in the hold before the
+first judged sample with the mean of the run's last four holds. A stage's
+common mode moves with its D (the D = 0 short leaves the bottom plates at
+the input's common mode, a decision of +1 or -1 takes them to the
+references'), by up to 18 mV at stage 3 cold, so the check read that
+movement as start-up and stopped the cold sine with stage 3 'still 2.2 %
+from its final value'. The hold 64 periods later converts the same input,
+so the post now compares the mean of the four holds up to the first sample
+with the same four holds 64 periods on, and fails past 2 % as before. At
+fast the floor stages are still 2.0 % from their final common mode (stage
+4, 0.6185 V) at the first sample, the slow common-mode loop of section 2.7,
+so the fast sine gives no figure there; with the old comparison it passed
+with 1.59 % and read 3.021 LSB.
 
 4. Simulation time
 ==================
@@ -531,3 +589,35 @@ two of six runs (start-up and sine at the cold corner), the shunt alone one
 of five (sine at the fast corner), and both together ran all eight, both
 benches at every corner. The shunt costs 5 % more time
 points in the ramp (815 against 776 at the fast corner).
+
+4.9 Supply ramp with the early-phase sensing
+--------------------------------------------
+With the sub-ADCs clocked by the early phase, the sine deck stopped with
+'timestep too small' at sup1 in the supply ramp at the cold (39.9 ns) and
+slow (57.1 ns) corners. A pulse source that drives only a resistor now
+places a breakpoint every 0.25 ns through the first 120 ns, the ramp and the
+first clock period, in the sine, start-up and test-mode decks. Copies of the
+sine deck run to 200 ns passed at cold and slow with it (119 and 114 s)
+and stopped without it; breakpoints every 0.125 ns also passed and took
+longer.
+
+4.10 Cost of a converter run
+----------------------------
+A converter transient costs its MOSFET count times its Newton iterations:
+in a profile of the sine's first 1.2 us at the typical corner, 91 % of the
+time was PSP evaluation and 4 % the matrix. `make cost` prints the
+flattened MOSFETs of the converter by block, from the netlist that the
+sign-off command hands the sine bench, and runs the sine deck's first 20
+periods (the ramp included) with ngspice's own account. Its figures at the
+typical corner (signoff sim of 23 December, schematic, one run on an
+otherwise loaded machine) are listed below.
+
+===================================== ========= ============ ========= ========= =========
+Revision                              MOSFETs   Iterations   Accepted  Rejected  Minutes
+                                                a period     a period  a period  20 periods
+===================================== ========= ============ ========= ========= =========
+early-phase sensing, kit-cell sub-ADC 1,812     1,901        566       110       7.57
+hand-sized sub-ADC (section 2.12)     1,534     1,867        568       110       6.20
+===================================== ========= ============ ========= ========= =========
+
+The sub-ADCs take 736 of the 1,534 devices (92 each) and the flash 77.

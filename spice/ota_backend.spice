@@ -6,11 +6,11 @@
 
 * bias from the 10 uA input
 XMb0   ibias  ibias  vss    vss    sg13_lv_nmos w=10u l=2u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; 10 uA reference diode
-XMb1   vbp    ibias  vss    vss    sg13_lv_nmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; 10 uA into the PMOS diode
+XMb1   vbp    ibias  vss    vss    sg13_lv_nmos w=10u l=2u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; the diode's length, so 10 uA and not 17
 XMb2   vbp    vbp    vdd    vdd    sg13_lv_pmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; PMOS reference diode
 XMb3   vcpx   vcpx   vdd    vdd    sg13_lv_pmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; replica diode for vcp
 XRcp   vcpx   vcp    vss    rppd w=0.5u l=38u    ; 20 kohm, 0.2 V below vbp
-XMb4   vcp    ibias  vss    vss    sg13_lv_nmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u
+XMb4   vcp    ibias  vss    vss    sg13_lv_nmos w=10u l=2u ad=1.8p as=1.8p pd=20.4u ps=20.4u
 XMb5   vcn    vbp    vdd    vdd    sg13_lv_pmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u
 XRcn   vcn    vcnx   vss    rppd w=0.5u l=38u    ; 20 kohm, 0.2 V above vbn
 XMb6   vcnx   vcnx   vss    vss    sg13_lv_nmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; replica diode for vcn
@@ -35,27 +35,30 @@ XM9    pa     vbp    vdd    vdd    sg13_lv_pmos w=50u l=1u ng=5 ad=9p as=9p pd=1
 XM10   pb     vbp    vdd    vdd    sg13_lv_pmos w=50u l=1u ng=5 ad=9p as=9p pd=102u ps=102u
 
 * switched-capacitor common-mode feedback
-* Main capacitors sense the outputs onto cmfb; refresh capacitors at 1:4
-* are charged to vocm - vbn in hold and shared with the main ones in sampling.
+* Main capacitors sense the outputs onto cmfb; refresh capacitors equal to
+* them are charged to vocm - vbn in hold and shared with the main ones in
+* sampling, so half of a common-mode error is corrected each period. The
+* NMOS of each refresh switch has the PMOS's length, so their channel
+* charges roughly cancel; at 0.5 um it left the outputs 40 to 70 mV high.
 XCm1   voutp  cmfb   cap_cmim w=8u l=8u
 XCm2   voutn  cmfb   cap_cmim w=8u l=8u
-XCr1   r1t    r1b    cap_cmim w=4u l=4u
-XCr2   r2t    r2b    cap_cmim w=4u l=4u
-XNr1a  r1t    ckh    vocm   vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XCr1   r1t    r1b    cap_cmim w=8u l=8u
+XCr2   r2t    r2b    cap_cmim w=8u l=8u
+XNr1a  r1t    ckh    vocm   vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr1a  r1t    ckhb   vocm   vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr1b  r1b    ckh    vbn    vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr1b  r1b    ckh    vbn    vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr1b  r1b    ckhb   vbn    vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr1c  r1t    cks    voutp  vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr1c  r1t    cks    voutp  vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr1c  r1t    cksb   voutp  vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr1d  r1b    cks    cmfb   vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr1d  r1b    cks    cmfb   vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr1d  r1b    cksb   cmfb   vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr2a  r2t    ckh    vocm   vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr2a  r2t    ckh    vocm   vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr2a  r2t    ckhb   vocm   vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr2b  r2b    ckh    vbn    vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr2b  r2b    ckh    vbn    vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr2b  r2b    ckhb   vbn    vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr2c  r2t    cks    voutn  vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr2c  r2t    cks    voutn  vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr2c  r2t    cksb   voutn  vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr2d  r2b    cks    cmfb   vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr2d  r2b    cks    cmfb   vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr2d  r2b    cksb   cmfb   vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XMbn   vbn    vbn    vss    vss    sg13_lv_nmos w=10u l=2u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; vbn replica, fed by XMb7
 XMb7   vbn    vbp    vdd    vdd    sg13_lv_pmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u
@@ -85,11 +88,11 @@ Xcw7   vinn   vss    cparasitic c=5f
 
 * bias from the 10 uA input
 XMb0   ibias  ibias  vss    vss    sg13_lv_nmos w=10u l=2u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; 10 uA reference diode
-XMb1   vbp    ibias  vss    vss    sg13_lv_nmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; 10 uA into the PMOS diode
+XMb1   vbp    ibias  vss    vss    sg13_lv_nmos w=10u l=2u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; the diode's length, so 10 uA and not 17
 XMb2   vbp    vbp    vdd    vdd    sg13_lv_pmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; PMOS reference diode
 XMb3   vcpx   vcpx   vdd    vdd    sg13_lv_pmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; replica diode for vcp
 XRcp   vcpx   vcp    vss    rppd w=0.5u l=38u    ; 20 kohm, 0.2 V below vbp
-XMb4   vcp    ibias  vss    vss    sg13_lv_nmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u
+XMb4   vcp    ibias  vss    vss    sg13_lv_nmos w=10u l=2u ad=1.8p as=1.8p pd=20.4u ps=20.4u
 XMb5   vcn    vbp    vdd    vdd    sg13_lv_pmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u
 XRcn   vcn    vcnx   vss    rppd w=0.5u l=38u    ; 20 kohm, 0.2 V above vbn
 XMb6   vcnx   vcnx   vss    vss    sg13_lv_nmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; replica diode for vcn
@@ -114,27 +117,30 @@ XM9    pa     vbp    vdd    vdd    sg13_lv_pmos w=25u l=1u ng=3 ad=4.5p as=4.5p 
 XM10   pb     vbp    vdd    vdd    sg13_lv_pmos w=25u l=1u ng=3 ad=4.5p as=4.5p pd=51.1u ps=51.1u
 
 * switched-capacitor common-mode feedback
-* Main capacitors sense the outputs onto cmfb; refresh capacitors at 1:4
-* are charged to vocm - vbn in hold and shared with the main ones in sampling.
+* Main capacitors sense the outputs onto cmfb; refresh capacitors equal to
+* them are charged to vocm - vbn in hold and shared with the main ones in
+* sampling, so half of a common-mode error is corrected each period. The
+* NMOS of each refresh switch has the PMOS's length, so their channel
+* charges roughly cancel; at 0.5 um it left the outputs 40 to 70 mV high.
 XCm1   voutp  cmfb   cap_cmim w=5.5u l=5.5u
 XCm2   voutn  cmfb   cap_cmim w=5.5u l=5.5u
-XCr1   r1t    r1b    cap_cmim w=2.7u l=2.7u
-XCr2   r2t    r2b    cap_cmim w=2.7u l=2.7u
-XNr1a  r1t    ckh    vocm   vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XCr1   r1t    r1b    cap_cmim w=5.5u l=5.5u
+XCr2   r2t    r2b    cap_cmim w=5.5u l=5.5u
+XNr1a  r1t    ckh    vocm   vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr1a  r1t    ckhb   vocm   vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr1b  r1b    ckh    vbn    vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr1b  r1b    ckh    vbn    vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr1b  r1b    ckhb   vbn    vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr1c  r1t    cks    voutp  vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr1c  r1t    cks    voutp  vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr1c  r1t    cksb   voutp  vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr1d  r1b    cks    cmfb   vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr1d  r1b    cks    cmfb   vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr1d  r1b    cksb   cmfb   vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr2a  r2t    ckh    vocm   vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr2a  r2t    ckh    vocm   vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr2a  r2t    ckhb   vocm   vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr2b  r2b    ckh    vbn    vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr2b  r2b    ckh    vbn    vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr2b  r2b    ckhb   vbn    vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr2c  r2t    cks    voutn  vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr2c  r2t    cks    voutn  vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr2c  r2t    cksb   voutn  vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
-XNr2d  r2b    cks    cmfb   vss    sg13_lv_nmos w=1u l=0.5u ad=0.18p as=0.18p pd=2.36u ps=2.36u
+XNr2d  r2b    cks    cmfb   vss    sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XPr2d  r2b    cksb   cmfb   vdd    sg13_lv_pmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.36u ps=2.36u
 XMbn   vbn    vbn    vss    vss    sg13_lv_nmos w=10u l=2u ad=1.8p as=1.8p pd=20.4u ps=20.4u  ; vbn replica, fed by XMb7
 XMb7   vbn    vbp    vdd    vdd    sg13_lv_pmos w=10u l=1u ad=1.8p as=1.8p pd=20.4u ps=20.4u
