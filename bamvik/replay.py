@@ -10,6 +10,7 @@ from bamvik.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("rtl/bamvik_logic.sv", "benches/logic/logic_replay.sv")
+TEST_MODE_SOURCES = ("rtl/bamvik_logic.sv", "benches/logic/test_mode_replay.sv")
 
 # Inputs of the logic in the order of the replay vector, LSB first
 CODE_BITS = 19
@@ -121,6 +122,48 @@ def run(listing, folder):
     if result.returncode != 0 or expected not in result.stdout:
         raise MeasureError(f"logic replay failed: {(result.stdout + result.stderr).strip()[-300:]}")
     return read_changes(words_path)
+
+
+def run_test_mode(listing, loads, folder, name):
+    """Run the RTL with its scan tester on the events and the scan loads.
+
+    loads holds (time_ps, word) with the word as {force_en, force_code}.
+    Returns the output changes, as from run(), and the force changes as
+    (time_ps, word) with an unknown word as -1. The files are named after name.
+    """
+    folder = Path(folder)
+    paths = {kind: folder / f"{name}_{kind}.txt" for kind in ("events", "plan", "words", "force")}
+    paths["events"].write_text("".join(f"{at} {vector:06x}\n" for at, vector in listing))
+    paths["plan"].write_text("".join(f"{at} {word:06x}\n" for at, word in loads))
+    binary = folder / "test_mode_replay.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "test_mode_replay"]
+                           + [str(ROOT / source) for source in TEST_MODE_SOURCES],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError(f"test-mode replay does not build: {build.stderr.strip()[:300]}")
+    result = subprocess.run(["vvp", "-n", str(binary)] + [f"+{kind}={path}" for kind, path in paths.items()],
+                            capture_output=True, text=True)
+    expected = (f"replayed_events = {len(listing)}", f"scan_loads = {len(loads)}")
+    if result.returncode != 0 or any(line not in result.stdout.splitlines() for line in expected):
+        raise MeasureError(f"test-mode replay failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    return read_changes(paths["words"]), read_force(paths["force"])
+
+
+def read_force(path):
+    changes = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: expected two fields, found {line!r}")
+        try:
+            at = int(fields[0])
+            word = -1 if any(c in "xz" for c in fields[1].lower()) else int(fields[1], 16)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable line {line!r}") from None
+        changes.append((at, word))
+    if not changes:
+        raise MeasureError(f"{path} holds no force change")
+    return changes
 
 
 def read_changes(path):
