@@ -53,7 +53,7 @@ def test_mode(folder, output, label):
 
     folder = Path(folder)
     steps = bench.plan()
-    time, data = results.wrdata(folder / "stage1.txt", 8)
+    time, data = results.wrdata(folder / "inputs.txt", 2)
     vin = data[:, 0] - data[:, 1]
     ends = bench.sample_ends(len(steps))
     sampled = np.interp(ends, time, vin)

@@ -1,7 +1,6 @@
 # ===========================================================================
 # test_mode.py  Stage-1 DAC step read through the test mode
 # ===========================================================================
-import subprocess
 import sys
 
 import numpy as np
@@ -16,6 +15,18 @@ LSB = 0.8 / 1024
 IDEAL_STEP = 256
 LEVELS = 8
 SCAN_START = 2e-9
+CLOCK_EDGE = 200e-12
+LOGIC_DELAY = 200e-12
+FORCE_EDGE = 50e-12
+EDGE_TOLERANCE = 0.5e-9
+
+# Code clock edges after the bench clock's, through the clock generator and
+# its output buffer, read from the converter at the slow corner
+CODE_CLOCK_FALL = 1.24e-9
+CODE_CLOCK_RISE = 1.95e-9
+
+# Force pins in the bit order of the scan word
+FORCE_PINS = [f"force_code{index}" for index in range(16)] + [f"force_en{index}" for index in range(8)]
 
 # ---------------------------------------------------------------------------
 # conversion plan
@@ -89,12 +100,91 @@ def stimulus(steps):
     return pwl(inp), pwl(inn), loads
 
 
-def body(steps, supply, vvp, plan_path, words_path):
+def reset_release():
+    return TCLOCK + PREAMBLE / 2 * PERIOD + 0.5e-9
+
+
+def stop_time(steps):
+    return TCLOCK + (PREAMBLE + len(steps) + LATENCY + 1) * PERIOD
+
+
+# ---------------------------------------------------------------------------
+# force bits ahead of the run
+# ---------------------------------------------------------------------------
+def logic_clock(stop):
+    """Logic events of the plan's clock and reset, codes held at zero.
+
+    The code clock is the bench clock inverted, each edge late by the
+    converter's clock path at the slow corner.
+    """
+    clock_bit, reset_bit = 1 << replay.INPUTS.index("code_clk"), 1 << replay.INPUTS.index("rst_n")
+    changes = [(0.0, clock_bit, True), (reset_release(), reset_bit, True)]
+    edge = TCLOCK + CLOCK_EDGE / 2
+    while edge < stop:
+        changes += [(edge + CODE_CLOCK_FALL, clock_bit, False),
+                    (edge + PERIOD / 2 + CODE_CLOCK_RISE, clock_bit, True)]
+        edge += PERIOD
+    vector, listing = 0, []
+    for at, bit, high in sorted(changes):
+        vector = vector | bit if high else vector & ~bit
+        listing.append((round(at * 1e12), vector))
+    return listing
+
+
+def held_words(changes, instants):
+    """Force word {force_en, force_code} held at each instant (s)."""
+    times = np.array([at for at, _ in changes]) * 1e-12
+    words = []
+    for instant in instants:
+        index = int(np.searchsorted(times, instant, side="right")) - 1
+        if index < 0 or changes[index][1] < 0:
+            raise measure.MeasureError(f"no known force word at {instant * 1e9:.1f} ns")
+        words.append(changes[index][1])
+    return words
+
+
+def check_planned(changes, steps):
+    """Fail unless the logic holds each conversion's scan word through its sample."""
+    ends = sample_ends(len(steps))
+    for index, (before, after) in enumerate(zip(held_words(changes, ends - PERIOD / 4),
+                                                held_words(changes, ends + PERIOD / 4))):
+        wanted = scan_word(steps[index][0])
+        if before != wanted or after != wanted:
+            raise measure.MeasureError(f"conversion {index}: the logic holds force words {before:06x} "
+                                       f"and {after:06x}, planned {wanted:06x}")
+
+
+def force_sources(changes, supply):
+    """Deck lines driving each force pin as the logic's outputs change."""
+    lines = []
+    for bit, pin in enumerate(FORCE_PINS):
+        level, points = 0, [(0.0, 0.0)]
+        for at, word in changes:
+            if word < 0:
+                continue
+            value = (word >> bit) & 1
+            if value != level:
+                start = at * 1e-12 + LOGIC_DELAY
+                points += [(start, level * supply), (start + FORCE_EDGE, value * supply)]
+                level = value
+        if len(points) == 1:
+            lines.append(f"V{pin:<14}{pin:<14}0 0")
+        else:
+            text = " ".join(f"{time * 1e9:.4f}n {value:.4f}" for time, value in points)
+            lines.append(f"V{pin:<14}drive_{pin:<14}0 PWL({text})")
+            lines.append(f"Xbuf_{pin:<14}{pin:<14}drive_{pin:<14}vddl 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# deck
+# ---------------------------------------------------------------------------
+def body(steps, supply, planned):
     inp, inn, _ = stimulus(steps)
-    stop = TCLOCK + (PREAMBLE + len(steps) + LATENCY + 1) * PERIOD
+    stop = stop_time(steps)
     fe = " ".join(f"force_en{i}" for i in range(8))
     fc = " ".join(f"force_code{i}" for i in range(16))
-    codes = " ".join(f"code{i}" for i in range(19))
+    codes = " ".join(replay.INPUTS[:19])
     # each code pin carries the logic's input and its wire, as in the sine bench
     loads = "\n".join([f"Xcl{i} code{i} 0 cparasitic c=5f" for i in range(19)]
                       + ["Xclc code_clk 0 cparasitic c=20f"])
@@ -127,27 +217,32 @@ Ccm    cm1   0    1p
 * solver in the sine bench; the source only places breakpoints.
 Vbrk   brk   0 PULSE(0 0.1 0 0.25n 0.25n 0.25n 1n 170)
 Rbrk   brk   0 1k
-Vck    ck    0 PULSE(0 {supply} {TCLOCK} 200p 200p {PERIOD / 2 - 200e-12} {PERIOD})
+Vck    ck    0 PULSE(0 {supply} {TCLOCK} {CLOCK_EDGE} {CLOCK_EDGE} {PERIOD / 2 - CLOCK_EDGE} {PERIOD})
 Rck    ck    clk  50
 Vip    ip    0 {inp}
 Rip    ip    vinp 50
 Vin    in    0 {inn}
 Rin    in    vinn 50
-Vrst   rst_n 0 PWL(0 0 {TCLOCK + PREAMBLE / 2 * PERIOD} 0 {TCLOCK + PREAMBLE / 2 * PERIOD + 1e-9} {supply})
+Vrst   rst_n 0 PWL(0 0 {reset_release() - 0.5e-9} 0 {reset_release() + 0.5e-9} {supply})
 
 Xadc vinp vinn vrefp vrefn vcm clk {fe}
 + {fc}
 + {codes} code_clk vdd 0 adc_core
 {loads}
-Xlogic {codes} code_clk rst_n
-+ {fe} {fc} vddl 0 test_mode_logic
-.model test_mode_core d_cosim simulation="ivlng" delay=200p
-+ sim_args=["{vvp}" "+plan:{plan_path}" "+words:{words_path}"]
 
-.save vinp vinn code0 code1 code_clk force_en0 force_code0 force_code1
+* force bits
+* The logic's force outputs depend on no analog node, so they are taken from
+* its RTL run on the plan's clock before this run. Each changing bit is a
+* 50 ps edge, as from the cosimulation's output bridge, into the kit buffer
+* that drove the pin there. A bit that never changes is held by its source.
+{force_sources(planned, supply)}
+
+.save vinp vinn {codes} code_clk rst_n {" ".join(FORCE_PINS)}
 .control
 tran 0.5n {stop:.6e}
-wrdata stage1.txt vinp vinn code0 code1 code_clk force_en0 force_code0 force_code1
+wrdata inputs.txt vinp vinn
+wrdata codes.txt {codes} code_clk rst_n
+wrdata force.txt {" ".join(FORCE_PINS)}
 .endc
 """
 
@@ -155,11 +250,10 @@ wrdata stage1.txt vinp vinn code0 code1 code_clk force_en0 force_code0 force_cod
 # ---------------------------------------------------------------------------
 # checks of the run
 # ---------------------------------------------------------------------------
-def stage1_codes(time, data, supply, count):
-    """Stage-1 pair {hi, lo} taken at each falling code clock edge after the preamble."""
-    code0, code1, clock = data[:, 2], data[:, 3], data[:, 4]
+def capture_edges(time, clock, supply, count):
+    """Falling code clock edge that takes stage 1's code of each planned conversion."""
     edges = measure.crossings(time, clock, supply / 2, rising=False)
-    pairs = []
+    captures = []
     for index in range(count):
         # stage 1 decides sample PREAMBLE + index in that period and the
         # logic takes it at the falling edge at the end of its hold
@@ -167,10 +261,59 @@ def stage1_codes(time, data, supply, count):
         edge = measure.next_edge(edges, due - PERIOD / 4)
         if edge > due + PERIOD / 4:
             raise measure.MeasureError(f"no stage-1 capture edge near {due * 1e9:.1f} ns")
-        high = np.interp(edge, time, code1) > supply / 2
-        low = np.interp(edge, time, code0) > supply / 2
-        pairs.append((int(high), int(low)))
-    return pairs
+        captures.append(edge)
+    return np.array(captures)
+
+
+def stage1_codes(time, signals, supply, captures):
+    """Stage-1 pair {hi, lo} at each capture edge."""
+    high = np.interp(captures, time, signals[:, 1]) > supply / 2
+    low = np.interp(captures, time, signals[:, 0]) > supply / 2
+    return [(int(h), int(l)) for h, l in zip(high, low)]
+
+
+def check_force_pins(time, force, supply, steps, captures, margin=0.1):
+    """Fail unless every force pin holds its planned bit from a quarter period
+    before stage 1's decision until the edge that takes the decision.
+
+    Returns the number of windows checked.
+    """
+    ends = sample_ends(len(steps))
+    for index, (step, _) in enumerate(steps):
+        start, stop = ends[index] - PERIOD / 4, captures[index]
+        inside = (time >= start) & (time <= stop)
+        word = scan_word(step)
+        for bit, pin in enumerate(FORCE_PINS):
+            wanted = supply * ((word >> bit) & 1)
+            values = np.concatenate([force[inside, bit], np.interp([start, stop], time, force[:, bit])])
+            worst = values[int(np.argmax(np.abs(values - wanted)))]
+            if abs(worst - wanted) > margin * supply:
+                raise measure.MeasureError(f"conversion {index}: {pin} reached {worst:.3f} V in stage 1's "
+                                           f"decision and hold, planned {(word >> bit) & 1}")
+    return len(steps)
+
+
+def force_offset(planned, replayed):
+    """Largest time between a planned force change and the logic's own on the recorded clock."""
+    def known(changes):
+        kept = []
+        for at, word in changes:
+            if word >= 0 and (not kept or kept[-1][1] != word):
+                kept.append((at, word))
+        return kept
+
+    planned, replayed = known(planned), known(replayed)
+    if [word for _, word in planned] != [word for _, word in replayed]:
+        raise measure.MeasureError("the logic on the recorded clock changes its force outputs "
+                                   "in another order than planned")
+    offsets = [abs(a - b) * 1e-12 for (a, _), (b, _) in zip(planned[1:], replayed[1:])]
+    if not offsets:
+        raise measure.MeasureError("the force outputs never change")
+    worst = max(offsets)
+    if worst > EDGE_TOLERANCE:
+        raise measure.MeasureError(f"a planned force change is {worst * 1e9:.2f} ns from the logic's "
+                                   f"own on the recorded clock")
+    return worst
 
 
 def main():
@@ -178,41 +321,39 @@ def main():
     supply = float(env["SIGNOFF_VDD"])
     folder = results.run_folder()
     steps = plan()
-
-    # logic and tester for d_cosim
-    vvp = folder / "test_mode_cosim.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "test_mode_cosim",
-                            str(spicerun.ROOT / "benches/logic/test_mode_cosim.sv"),
-                            str(spicerun.ROOT / "rtl/bamvik_logic.sv")], capture_output=True, text=True)
-    if build.returncode != 0:
-        raise measure.MeasureError(f"test-mode logic does not build: {build.stderr.strip()[:300]}")
     _, _, loads = stimulus(steps)
-    plan_path, words_path = folder / "scan_plan.txt", folder / "logic_words.txt"
-    plan_path.write_text("".join(f"{round(at * 1e12)} {word:06x}\n" for at, word in loads))
+    loads = [(round(at * 1e12), word) for at, word in loads]
 
-    log = spicerun.run("test_mode", body(steps, supply, vvp, plan_path, words_path), includes=(
-        "spice/mdac.spice", "spice/subadc.spice",
-        "spice/flash.spice", "spice/adc_core.spice", "benches/include/test_mode_cosim.inc"))
-    if "co-simulator input counts" in log or "co-simulator output counts" in log:
-        raise measure.MeasureError("d_cosim and the logic disagree on their ports")
+    # force bits from the RTL on the plan's clock
+    _, planned = replay.run_test_mode(logic_clock(stop_time(steps)), loads, folder, "planned")
+    check_planned(planned, steps)
 
-    # every scan word reached the logic
-    loaded = [line for line in words_path.read_text().splitlines() if line.startswith("# loaded")]
-    if len(loaded) != len(loads):
-        raise measure.MeasureError(f"the tester loaded {len(loaded)} of {len(loads)} scan words")
+    spicerun.run("test_mode", body(steps, supply, planned), includes=(
+        "spice/mdac.spice", "spice/subadc.spice", "spice/flash.spice", "spice/adc_core.spice"))
 
-    # the forced decisions reached stage 1's sub-ADC
-    time, data = results.wrdata(folder / "stage1.txt", 8)
-    level_error = check_levels(time, data[:, 0] - data[:, 1], steps)
-    pairs = stage1_codes(time, data, supply, len(steps))
+    # planned levels and force bits at stage 1
+    time, inputs = results.wrdata(folder / "inputs.txt", 2)
+    level_error = check_levels(time, inputs[:, 0] - inputs[:, 1], steps)
+    time, signals = results.wrdata(folder / "codes.txt", len(replay.INPUTS))
+    force_time, force = results.wrdata(folder / "force.txt", len(FORCE_PINS))
+    captures = capture_edges(time, signals[:, replay.INPUTS.index("code_clk")], supply, len(steps))
+    windows = check_force_pins(force_time, force, supply, steps, captures)
+
+    # the forced decisions reached stage 1's code pins
+    pairs = stage1_codes(time, signals, supply, captures)
     for index, (step, _) in enumerate(steps):
         if step is not None and pairs[index] != CODES[step]:
             raise measure.MeasureError(f"conversion {index}: stage 1 decided {pairs[index]}, forced {CODES[step]}")
 
+    # logic replayed on the recorded codes, with the same scan loads
+    checked = replay.check_captured(time, signals, supply)
+    changes, replayed = replay.run_test_mode(replay.events(time, signals, supply), loads, folder, "logic")
+    offset = force_offset(planned, replayed)
+
     # words read half a period after the clock edge, once the pipeline is full
     first = TCLOCK + (PREAMBLE + LATENCY) * PERIOD + PERIOD / 2
-    instants = [round((first + index * PERIOD) * 1e12) for index in range(len(steps))]
-    words = replay.words_at(replay.read_changes(words_path), instants)
+    instants = [round((first + index * PERIOD - time[0]) * 1e12) for index in range(len(steps))]
+    words = replay.words_at(changes, instants)
     backend, forced = words[:, 1], words[:, 2]
 
     expected = np.array([step is not None for step, _ in steps], dtype=int)
@@ -228,6 +369,9 @@ def main():
     print("backend: " + " ".join(str(word) for word in backend))
     print("forced: " + " ".join(str(tag) for tag in forced))
     print(f"forced_words = {int(forced.sum())}")
+    print(f"force_windows = {windows}")
+    print(f"force_edge_offset_ns = {offset * 1e9:.3f}")
+    print(f"captured_edges = {checked}")
     print(f"input_level_error_lsb = {level_error:.4f}")
     print(f"dac_step_plus_lsb = {step_plus:.3f}")
     print(f"dac_step_minus_lsb = {step_minus:.3f}")
