@@ -232,9 +232,9 @@ Xadc vinp vinn vrefp vrefn vcm clk {fe}
 
 * force bits
 * The logic's force outputs depend on no analog node, so they are taken from
-* its RTL run on the plan's clock before this run. Each changing bit is a
-* 50 ps edge, as from the cosimulation's output bridge, into the kit buffer
-* that drove the pin there. A bit that never changes is held by its source.
+* its RTL run on the plan's clock before this run, each 200 ps after its
+* clock edge. A changing bit drives its pin through a kit buffer from a
+* 50 ps edge. A bit that never changes is held by its source.
 {force_sources(planned, supply)}
 
 .save vinp vinn {codes} code_clk rst_n {" ".join(FORCE_PINS)}
