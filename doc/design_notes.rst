@@ -558,7 +558,8 @@ and the sign-off run of 23 December still had the rounded levels of
 section 3.8; the rerun with the levels fixed (signoff sim of 23 December,
 slow corner, schematic, figure test_mode_slow.png) read the same steps with
 every sampled level within 0.0001 LSB of the plan. The row compares with
-the model's step, so it stays open until the model exists.
+the model's step, so it stays open until the model exists. Section 4.11
+replaces the cosimulation.
 
 4.8 Sine bench during the ramp at the fast corner
 -------------------------------------------------
@@ -621,3 +622,24 @@ hand-sized sub-ADC (section 2.12)     1,534     1,867        568       110      
 ===================================== ========= ============ ========= ========= =========
 
 The sub-ADCs take 736 of the 1,534 devices (92 each) and the flash 77.
+
+4.11 Test-mode force bits played from an RTL run
+------------------------------------------------
+The logic's force outputs depend only on the scan loads, the clock and the
+reset, never on an analog node, and the cosimulation's events made the
+test-mode run the longest of the sign-off check (45 minutes). test_mode now
+runs the RTL with its scan tester in Icarus before ngspice, on the plan's
+clock with the code clock's edges 1.24 ns (falling) and 1.95 ns (rising)
+after the bench clock's, as read at the slow corner. Each force bit that
+changes is played into the deck as a 50 ps edge 200 ps after its clock
+edge, through the kit buffer that drives its pin, and bits that never
+change are held by their sources. After the run the stage codes are
+replayed through the RTL with the same scan loads, as in the sine bench.
+The post fails unless every force pin holds its planned bit from a quarter
+period before stage 1's decision to the edge that takes it, and unless the
+RTL on the recorded clock changes its force outputs in the planned order
+within 0.5 ns of the played edges; a plan with two conversions swapped
+fails it. At the slow corner (signoff sim of 23 December, schematic, before
+the sub-ADC and backend changes of sections 2.12 and 2.13) the pins switched
+0.31 to 0.34 ns after each capture edge, all 32 forced words were tagged,
+and the step read 256.000 LSB each way, in 18.1 minutes against 45.

@@ -57,8 +57,9 @@ run prints its own. The model and the drawn core are not built yet.
 | Logic slack and routing          |              | not built |           |           |           | needs the flow script                   |
 
 The sine bench records the stage codes and its post-processor runs the
-logic's RTL on them in Icarus; the test-mode bench runs the logic inside
-ngspice through d_cosim, because its force bits act on the converter.
+logic's RTL on them in Icarus. The test-mode bench runs the RTL with its
+scan tester in Icarus first, plays the force bits into the converter, and
+replays the recorded codes through the RTL after.
 Figure 1 shows the typical-corner sine run of 23 December: the stimulus
 with the judged samples, the words with the fitted sine, and the error.
 
