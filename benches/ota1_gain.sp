@@ -2,20 +2,20 @@ ota1_gain: stage-1 OTA DC gain in the MDAC during hold
 * ----------------------------------------------------------------------------
 * ota1_gain.sp  Stage-1 OTA gain from three small-residue holds
 * ----------------------------------------------------------------------------
+.include $ROOT/spice/subadc.spice
 
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
 * The bias block releases the CMFB preset about 0.35 us after its current
-* comes up, and the output common mode and the summing-node error then
-* settle slowly (about 1 % over periods 13 to 24 at the cold corner), so
-* the judged holds follow a 24-period preamble. Conversions 0 and 2 sample vin1 and conversion 1 vin2; the
-* repeat shows whether the amplifier has reached its final state. The run
+* comes up, and the judged holds follow a 16-period preamble. Conversions 0
+* and 2 sample vin1 and conversion 1 vin2; the repeat and the agreement of
+* the two pairs show whether the amplifier has reached its final state. The run
 * ends 2 ns after the last clock edge, so that the last hold's end is seen.
 .param period=65.1n
 .param ramp=50n
 .param tclock={ramp}
-.param preamble={tclock + 24*period}
+.param preamble={tclock + 16*period}
 .param conversions=3
 .param tstop={preamble + conversions*period + 2n}
 .param first={preamble - period/4}
@@ -68,18 +68,18 @@ Rib6  ib6 vss 30k
 Rib7  ib7 vss 30k
 Rib8  ib8 vss 30k
 
-* Decision D = 0 in every hold
-* The hold phase drives the D = 0 short directly, in place of the sub-ADC.
-Vdp    dp    0 0
-Vdpb   dpb   vdd 0
-Vdn    dn    0 0
-Vdnb   dnb   vdd 0
+* Stage-1 sub-ADC
+* Both inputs lie inside the D = 0 band, so its comparators select D = 0.
+Xa1   vinp vinn t5 t3 p1e p2 0 0 0 code1 code0
++ dp1 dpb1 dn1 dnb1 dz1 dzb1 vdd vss subadc
+Xcl1  code1 0 cparasitic c=5f
+Xcl0  code0 0 cparasitic c=5f
 
 * ----------------------------------------------------------------------------
 * Device under test and load
 * ----------------------------------------------------------------------------
 Xdut csp cfp csn cfn voutp voutn vrefp vrefn vcmi t3 ib1 pre preb
-+ p1 p1b p1e p1eb p2 p2b dp dpb dn dnb p2 p2b vdd vss mdac1_core
++ p1 p1b p1e p1eb p2 p2b dp1 dpb1 dn1 dnb1 dz1 dzb1 vdd vss mdac1_core
 
 * Stage-2 Cs and Cf, their summing node held at vcmi in p2
 XL2SP   voutp s2n cap_cmim w=12.86u l=12.86u
@@ -93,9 +93,17 @@ XL2N    s2n   p2  vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.65p ad=2.65p ps=
 XLCP    voutp vss cap_cmim w=4.42u l=4.42u
 XLCN    voutn vss cap_cmim w=4.42u l=4.42u
 
-* The summing-node error is a few microvolts, so the tolerances are tight.
+* ----------------------------------------------------------------------------
+* Tolerances
+* ----------------------------------------------------------------------------
+* The summing-node error is a few microvolts, so the judged conversions and
+* the period before them run at tight tolerances, and the preamble at the
+* sign-off ones. The transient is started by run, not by tran in the control
+* block: ngspice applies an option changed at a stop on resume only then.
 * The step is capped at 0.1 ns, not 20 ps, to shorten the long preamble.
-.option reltol=1e-6 vntol=1e-10 abstol=1e-15 method=gear
+.param tight={preamble - period}
+.option reltol=1e-4 method=gear klu
+.tran 20p {tstop} 0 0.1n
 
 .csparam tstop={tstop}
 .csparam start={preamble}
@@ -104,17 +112,27 @@ XLCN    voutn vss cap_cmim w=4.42u l=4.42u
 .csparam supply={vdd}
 .csparam vin1={vin1}
 .csparam vin2={vin2}
+.csparam tight={tight}
 .control
 set num_threads=1
+save voutp voutn xdut.sump xdut.sumn p1e p2 csp cfp csn cfn dp1 dn1 dz1
+stop when time > $&tight
+run
+rusage time
+let loose_points = length(time)
+delete all
 option reltol=1e-6 vntol=1e-10 abstol=1e-15
-save voutp voutn xdut.sump xdut.sumn p1e p2 csp cfp csn cfn
-tran 20p $&tstop 0 0.1n
+resume
+rusage time
+let tight_points = length(time) - loose_points
+echo "loose_points = $&loose_points"
+echo "tight_points = $&tight_points"
 echo "preamble_s = $&start"
 echo "read_period_s = $&period"
 echo "conversions = $&conversions"
 echo "supply_v = $&supply"
 echo "vin1_v = $&vin1"
 echo "vin2_v = $&vin2"
-wrdata gain.txt v(voutp) v(voutn) v(xdut.sump) v(xdut.sumn) v(p1e) v(p2) v(csp) v(cfp) v(csn) v(cfn)
+wrdata gain.txt v(voutp) v(voutn) v(xdut.sump) v(xdut.sumn) v(p1e) v(p2) v(csp) v(cfp) v(csn) v(cfn) v(dp1) v(dn1) v(dz1)
 .endc
 .end

@@ -360,7 +360,8 @@ run there yet.
      - 79.7 / 68.3 deg
      - 89.2 / 65.8 deg
    * - mdac1_loop (>= 60 deg, local >= 45 deg)
-     - operating point failed (listed miss)
+     - operating point failed before the keeper of case D11; 86.88 / 64.30
+       deg with it
      - 90.6 / 68.9 deg
      - 89.9 / 68.0 deg
      - 91.7 / 63.7 deg

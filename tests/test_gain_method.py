@@ -17,7 +17,7 @@ CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
              "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 # the blocks that the sign-off command hands the bench, less the amplifier
-BLOCKS = ["bias", "clock_generator", "reference_ladder", "bootstrap_switch", "mdac1_core"]
+BLOCKS = ["bias", "clock_generator", "reference_ladder", "bootstrap_switch", "mdac1_core", "comparator"]
 
 
 def typical_header():

@@ -25,6 +25,17 @@ INPUT_TOLERANCE = 0.1
 PAIR_DB = 0.1
 
 
+def check_zero_decision(time, dp, dn, dz, start, stop, supply, index):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasureError(f"hold {index}: fewer than three points of the DAC controls in the window")
+    high = [bool(np.all(wave[inside] > supply / 2)) for wave in (dp, dn, dz)]
+    low = [bool(np.all(wave[inside] < supply / 2)) for wave in (dp, dn, dz)]
+    if not (low[0] and low[1] and high[2]):
+        raise measure.MeasureError(f"hold {index}: the sub-ADC did not apply D = 0 through the window "
+                                   f"(dp dn dz high throughout: {high}, low throughout: {low})")
+
+
 def window_mean(time, value, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:
@@ -37,8 +48,8 @@ def main():
     found = results.figures(folder / "run.log")
     start, period, count, supply, vin1, vin2 = results.need(
         found, "preamble_s", "read_period_s", "conversions", "supply_v", "vin1_v", "vin2_v")
-    time, data = results.wrdata(folder / "gain.txt", 10)
-    voutp, voutn, sump, sumn, p1e, p2, csp, cfp, csn, cfn = data.T
+    time, data = results.wrdata(folder / "gain.txt", 13)
+    voutp, voutn, sump, sumn, p1e, p2, csp, cfp, csn, cfn, dp1, dn1, dz1 = data.T
     output = voutp - voutn
     error = sump - sumn
     sampled_input = (csp + cfp - csn - cfn) / 2
@@ -61,9 +72,11 @@ def main():
         vin = float(np.interp(sampled, time, sampled_input))
         if abs(vin - level) > INPUT_TOLERANCE * abs(level):
             raise measure.MeasureError(f"conversion {index} sampled {vin * 1e3:+.3f} mV, not {level * 1e3:+.3f} mV")
-        vout.append(window_mean(time, output, end - GUARD - WINDOW, end - GUARD))
-        verr.append(window_mean(time, error, end - GUARD - WINDOW, end - GUARD))
-        common = window_mean(time, (voutp + voutn) / 2, end - GUARD - WINDOW, end - GUARD)
+        opens, closes = end - GUARD - WINDOW, end - GUARD
+        check_zero_decision(time, dp1, dn1, dz1, opens, closes, supply, index)
+        vout.append(window_mean(time, output, opens, closes))
+        verr.append(window_mean(time, error, opens, closes))
+        common = window_mean(time, (voutp + voutn) / 2, opens, closes)
         print(f"hold {index}: vin {vin * 1e3:+.3f} mV, vout {vout[-1] * 1e3:+.4f} mV, "
               f"verr {verr[-1] * 1e6:+.4f} uV, output common mode {common:.4f} V")
 
