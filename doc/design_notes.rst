@@ -267,6 +267,30 @@ MOSFETs against 1,812 (flattened, `make cost`). The typical sine reads
 same 64 words as the kit-cell sub-ADC (signoff sim of 23 December,
 schematic).
 
+2.13 Backend bias copies and common mode
+----------------------------------------
+Section 2.3 found the backend OTAs at 1.7 times their design current,
+because the 1 um NMOS copies of the 2 um ibias diode doubled the reference,
+and section 2.7 found the outputs 40 to 70 mV above vocm from the charge of
+the 0.5 um refresh NMOS and a slow common-mode loop. Within the plain folded
+cascode the copies now have the diode's length, the refresh capacitors equal
+the main ones (half of a common-mode error corrected each period instead of
+a fifth), and each refresh NMOS has its PMOS's length. The device count is
+unchanged.
+
+On backend_settle (full residue swing, real previous and next stages,
+signoff sim of 23 December, schematic), the copies alone took the fast
+corner's stage-3 error from 5.39 % (3.45 LSB) to 1.38 % (0.88 LSB) and
+stage 4 from 2.49 % to 0.97 %, and read 0.99, 1.51 and 0.78 LSB at typical,
+slow and cold. With the common-mode change as well, stage 3 settles at
+0.548 V and stage 4 at 0.549 V at fast against 0.592 V and 0.627 V before,
+with 1.06 LSB at stage 3, and 0.78 LSB at cold. PMOS sources and cascodes
+at twice the width on top of the copies left stage 2 still moving at the
+end of the run at fast and were not taken. backend_loop reads 83.25/66.72,
+81.84/70.43, 78.22/65.56 and 83.39/62.79 deg at typical, slow, cold and
+fast. The row backend_settle (0.1 LSB a stage) stays open: stage 3 needs
+about ten times more loop gain than the plain folded cascode gives.
+
 3. Benches
 ==========
 
@@ -433,6 +457,20 @@ fast the floor stages are still 2.0 % from their final common mode (stage
 4, 0.6185 V) at the first sample, the slow common-mode loop of section 2.7,
 so the fast sine gives no figure there; with the old comparison it passed
 with 1.59 % and read 3.021 LSB.
+
+3.14 Gain bench at the sign-off tolerances until the judged holds
+-----------------------------------------------------------------
+The gain bench ran its whole 24-period preamble at reltol 1e-6 and took
+about 16 minutes a corner. It now runs a 16-period preamble at the sign-off
+tolerances, stops, and runs the last period and the three judged holds at
+the tight ones; ngspice applies an option changed at a stop only when the
+run is resumed. The stage-1 sub-ADC now applies D = 0 through its real DAC
+controls, and the post fails unless dp and dn stay low and dz high through
+each averaging window. The post's repeat and pair checks still fail a run
+that has not settled: with a 4-period preamble the slow corner failed them
+(summing-node error still 1.9 mV). With 16 periods it read 77.90 dB at
+slow and 80.16 dB at cold in 3.4 and about 4 minutes (signoff sim of 23
+December, schematic), against 77.91 and 80.29 dB from the 24-period bench.
 
 4. Simulation time
 ==================
