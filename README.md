@@ -30,25 +30,27 @@ The table below gives each row of the specification with its present figure.
 Every figure names the run that made it and whether it comes from the
 schematic, an extracted layout or the model.
 
-The figures below come from the schematic. Each names its run: block
-benches were rerun by `signoff sim` on 23 December after the review repairs
-(design review table, section 3); the converter sine figures are those of
-the sign-off run of 23 December before them, and this revision's sign-off
-run prints its own. The model and the drawn core are not built yet.
+The figures below come from the schematic. Each names its run: the benches
+were run one corner at a time by `signoff sim` on 23 December on this
+revision's circuits unless the row says otherwise, and this revision's
+sign-off run prints its own. The model and the drawn core are not built
+yet.
 
 | Row                              | Limit        | typical   | slow      | cold      | fast      | Source and run                          |
 |----------------------------------|--------------|-----------|-----------|-----------|-----------|-----------------------------------------|
-| Stage-1 OTA gain (ota_gain)      | >= 72 dB     | 82.6 dB   | 77.9 dB   | 80.3 dB   | 86.1 dB   | schematic, ota1_gain with the bias block, tap t3, clock generator and bootstrap switches (signoff sim; typical and slow from the final post on saved sign-off waveforms) |
-| Stage-1 settling (settling)      | <= 0.5 LSB   | 0.23 LSB  | 0.27 LSB  | 0.37 LSB  | 0.15 LSB  | schematic, mdac1_settle with D = +1, 0, -1 and the over-range recovery judged (signoff sim; extracted: not drawn yet) |
-| Stage-1 loop margin              | >= 60 deg    | 91.0 deg  | 91.8 deg  | no figure | 89.9 deg  | schematic, mdac1_loop, sign-off run of this revision; at cold the bench's operating point fails (signoff/pending) |
-| Stage-1 local loops              | >= 45 deg    | 65.3 deg  | 68.5 deg  | no figure | 62.1 deg  | schematic, mdac1_loop (CM in hold and sampling, boosters), sign-off run of this revision |
-| Stages 2 to 8 loop margin        | >= 60 deg    | 82.6 deg  | 80.8 deg  | 77.6 deg  | 83.7 deg  | schematic, backend_loop                 |
-| Stages 2 to 8 local loops        | >= 45 deg    | 66.7 deg  | 70.4 deg  | 65.6 deg  | 62.8 deg  | schematic, backend_loop                 |
+| Stage-1 OTA gain (ota_gain)      | >= 72 dB     | 82.6 dB   | 77.9 dB   | 80.2 dB   | 86.1 dB   | schematic, ota1_gain with the bias block, tap t3, clock generator, bootstrap switches and the stage-1 sub-ADC; slow and cold from the 16-period bench, typical and fast from the 24-period one (signoff sim) |
+| Stage-1 settling (settling)      | <= 0.5 LSB   | 0.23 LSB  | 0.27 LSB  | 0.35 LSB  | 0.15 LSB  | schematic, mdac1_settle with D = +1, 0, -1 and the over-range recovery judged (signoff sim; extracted: not drawn yet) |
+| Stage-1 loop margin              | >= 60 deg    | 91.0 deg  | 91.8 deg  | 87.2 deg  | 89.9 deg  | schematic, mdac1_loop with a keeper across the boost capacitor (signoff sim) |
+| Stage-1 local loops              | >= 45 deg    | 65.3 deg  | 68.5 deg  | 64.4 deg  | 62.1 deg  | schematic, mdac1_loop (CM in hold and sampling, boosters) (signoff sim) |
+| Stage-1 loop gain at 1 kHz (own row) | >= 58.94 dB | 66.97 dB | 62.94 dB | 66.29 dB | 70.54 dB | schematic, mdac1_loop, 72 dB times the bench's feedback factor of 2/9 (signoff sim) |
+| Stages 2 to 8 loop margin        | >= 60 deg    | 83.3 deg  | 81.8 deg  | 78.2 deg  | 83.4 deg  | schematic, backend_loop (signoff sim)   |
+| Stages 2 to 8 local loops        | >= 45 deg    | 66.7 deg  | 70.4 deg  | 65.6 deg  | 62.8 deg  | schematic, backend_loop (signoff sim)   |
 | Start-up                         | <= 5 us      | 1.009 us  | 1.075 us  | 1.075 us  | no figure | schematic, startup, 32 periods, judged against a final state the run shows (signoff sim); at fast the floor stages still move 0.40 mV a period at the end (2 % at 1.204 us) |
-| Comparator threshold error       | <= 50 mV     | 37.7 mV   | 34.7 mV   | 30.7 mV   | 43.2 mV   | schematic, comparator_offset, 10 samples at each corner (signoff sim) |
-| Sine code error (64 conversions) | <= 3 LSB     | 1.72 LSB  | 2.24 LSB  | 7.68 LSB (missed) | no figure | schematic, converter_sine, sign-off run of this revision (.ci/run on a clean clone, 23 December); at fast the floor stages are still 2.2 % from their final common mode at the first sample; cause of the cold miss in design notes 2.10 |
-| Power                            | <= 6 mW      | 3.79 mW   | -         | -         | -         | schematic, converter_sine, sign-off run of this revision; the analog supply, the references and vcm, without the logic, which runs as RTL |
+| Comparator threshold error       | <= 50 mV     | 37.7 mV   | 34.7 mV   | 30.7 mV   | 43.2 mV   | schematic, comparator_offset at a typed 0.55 V common mode, 10 samples at typical and one nominal run at the other corners (signoff sim, before the early-phase sensing) |
+| Sine code error (64 conversions) | <= 3 LSB     | 1.83 LSB  | 2.09 LSB  | 1.73 LSB  | 1.60 LSB  | schematic, converter_sine (signoff sim); 23 to 26 minutes a corner |
+| Power                            | <= 6 mW      | 3.19 mW   | -         | -         | -         | schematic, converter_sine (signoff sim); the analog supply, the references and vcm, without the logic, which runs as RTL |
 | Bootstrap device voltage (own row) | supply + 1 % | 11.7 mV margin | 10.4 mV | 10.5 mV | 13.1 mV | schematic, bootstrap_stress, inputs 0.3 V past full scale, held phases (signoff sim) |
+| Bootstrap edge voltage (own row) | <= 1.6 V     | 33.8 mV margin | 72.8 mV | 41.3 mV | 7.1 mV | schematic, bootstrap_stress, gate-source, gate-drain and drain-source at every instant against the kit's safe operating area; gate-bulk and drain-bulk open (signoff/pending) |
 | Backend residue error (own row)  | <= 0.1 LSB   | not run   |           |           |           | backend_settle is not in the sign-off run yet (signoff/pending) |
 | Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode, signoff sim of 23 December after the level fix (design notes 3.8): 256.000 LSB each way against 256 ideal, eight levels within 0.0001 LSB of the plan; the row compares with the model's step, which is not built |
 | Model gain agreement, DNL, INL   |              | not built |           |           |           | needs the model                         |
