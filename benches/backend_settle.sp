@@ -26,9 +26,9 @@ Bamvik backend residue settling, stages 2 to 8 in one converter chain
 * input.
 * The bias releases the OTA preset about 0.34 us after the ramp, and the
 * backend common mode then settles for about 20 periods (design notes,
-* section 2.7). At the cold corner the last stage to settle is within 1 mV a
-* period after 27 periods; the post judges the last two patterns and fails
-* when they differ by more than that.
+* section 2.7). At the cold corner every hold-end common mode is within
+* 1 mV a period after 27 periods. The post judges the last two patterns and
+* fails when they differ by more than that.
 .param period=65.1n
 .param ramp=50n
 .param tclock={ramp}
