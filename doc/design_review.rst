@@ -235,10 +235,11 @@ unless stated otherwise.
        mode is within 2 % of final at the first sample.
      - startup, converter_sine, tests/test_measure.py.
      - 1.009, 1.075 and 1.075 us at typical, slow and cold, with the last
-       change at most 0.27 mV a period. At fast the floor stages still move
-       0.40 mV a period after 32 periods (2 % at 1.204 us), so the row is
-       open there; the preamble is 20 periods. The old 13-period sine fails
-       the new check (stage 3 still 2.1 % low at typical).
+       change at most 0.27 mV a period. With the backend common-mode change
+       of case D16 the row is met at every corner: 0.749, 0.391, 1.010 and
+       0.879 us at typical, slow, cold and fast (signoff sim of 23
+       December). The sine post compares the holds before its first sample
+       with the same holds 64 periods on (design notes 3.13).
    * - D3
      - The backend outputs sit 40 to 60 mV above vocm, and comparator_offset
        drove every comparator at exactly 0.55 V.
@@ -248,8 +249,9 @@ unless stated otherwise.
        2.7). A fix and a bench that drives each comparator at its stage's
        measured common mode are designed but not yet in the converter.
      - startup (common modes), comparator_offset.
-     - Open (signoff/pending, case_backend_redesign and
-       case_comparator_threshold).
+     - Common mode fixed within the plain folded cascode (case D16):
+       stages 3 to 8 settle within 2 mV of vocm at fast. The comparator
+       bench is case D10.
    * - D4
      - ota1_gain fed an ideal bias, ideal vcmi and vocm and an ideal boosted
        gate.
@@ -283,11 +285,12 @@ unless stated otherwise.
        switched-capacitor threshold decides correctly at every corner
        (comparator_large) and is not yet in the converter.
      - converter_sine, comparator_large.
-     - Open. 7.68 LSB at cold against 3 LSB (sign-off run of this
-       revision); typical 1.72 LSB and slow 2.24 LSB met. With the
-       switched-capacitor comparator on its branch the sine reads 1.732 LSB
-       cold, 2.663 LSB slow and 3.275 LSB fast (signoff sim, schematic), at
-       65 to 80 minutes a run, too slow for the CI budget as it stands.
+     - Fixed at the cause without the switched-capacitor comparator: the
+       comparators sense while the previous stage still holds (design notes
+       2.11, case D15). The sine reads 1.728 LSB at cold, 1.828 typical,
+       2.086 slow and 1.595 fast (signoff sim of 23 December, schematic).
+       The comparator case at +-Vref and the lowest common mode is case
+       D10.
    * - D7
      - test_mode read no forced tag.
      - serious
@@ -365,3 +368,109 @@ run there yet.
      - 90.6 / 68.9 deg
      - 89.9 / 68.0 deg
      - 91.7 / 63.7 deg
+
+5. Findings of the second review of the landed converter
+========================================================
+
+A second review profiled a converter run and reran the comparator, loop,
+settling and stress benches. Its findings are the cases D10 to D16 below.
+Figures come from the schematic, signoff sim of 23 December, one corner a
+run, unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 18 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+D10_ROW
+   * - D11
+     - mdac1_loop's sampling deck failed its operating point at cold: the
+       boost capacitor has no DC path in a static sampling state.
+     - serious
+     - A keeper across the boost capacitor (the supply behind 100 Mohm);
+       the bench fails unless every bottom plate is within 2 mV of its
+       input at the operating point (design notes 3.12).
+     - mdac1_loop, rows loop_phase_margin and stage1_local_phase_margin;
+       tests/test_break_points.py.
+     - Fixed. Cold 87.20/64.42 deg, typical 91.00/65.25, slow 91.75/68.53,
+       fast 89.85/62.08; plates within 0.7 uV; D = +1 at cold 95.26/67.02;
+       crossing ss, 1.08 V, -40 C 86.88/64.30. Without the keeper the check
+       stops the bench (plate 146.7 mV off). About 1 minute a corner.
+   * - D12
+     - With the booster fault the loop bench read 10 dB and exited with no
+       figure, so the fault was not caught.
+     - serious
+     - Every loop's gain at 1 kHz is printed before the margins; the project
+       row stage1_loop_gain (72 dB times the bench's 2/9 at 1 kHz, 58.94 dB);
+       the fault is aimed at it, and a loop with no crossing leaves only its
+       margin out.
+     - mdac1_loop, row stage1_loop_gain, fault booster_inputs_swapped.
+     - Fixed. 66.97, 62.94, 66.29 and 70.54 dB at typical, slow, cold and
+       fast; with the fault 10.05 dB typical and 10.62 dB cold, about a
+       minute a corner (a copy with the patch, signoff sim; the sign-off
+       run's fault check prints its own).
+   * - D13
+     - backend_settle had a row and no bench entry; its deck released an
+       ideal preset at 1.5 periods and judged after 6, from ideal 0.55 V
+       sources.
+     - serious
+     - One converter chain (stages 1, 2, 3, a floor stage, stage 8 and the
+       flash) with the real clock, bias, ladder and supply ramp, 28
+       periods; the post judges the last two input patterns and fails when
+       an error or a common mode still moves. A sign-off entry.
+     - backend_settle at every corner.
+     - Open (signoff/pending). Plain folded cascode before this revision,
+       stage 3 worst: 1.465, 2.024, 0.961 and 3.452 LSB at typical, slow,
+       cold and fast; stage 2 0.164 LSB at cold. 5.4 to 7.4 minutes a
+       corner against 5, set by the slow backend common mode.
+   * - D14
+     - bootstrap_stress masked the clock edges; XMo1 saw 1.56 V
+       drain-source at the turn-off edge at cold, unjudged.
+     - serious
+     - The project row bootstrap_edge judges gate-source, gate-drain and
+       drain-source at every instant against 1.6 V, the kit's safe
+       operating area for its low-voltage devices (SG13G2 MOS model
+       library, low-voltage parameter sets, VGS_MAX, VGD_MAX and VDS_MAX).
+     - bootstrap_stress, row bootstrap_edge.
+     - Met with the present switch: margins 33.8, 72.8, 41.3 and 7.1 mV at
+       typical, slow, cold and fast (XMo1 drain-source, and at fast XMpd
+       gate-source). Gate-bulk and drain-bulk reach 1.81 V cold and 1.99 V
+       fast against the kit's 1.6 V: open (signoff/pending,
+       bootstrap_bulk_voltage).
+   * - D15
+     - A converter run costs its device count times its iterations; the two
+       -40 C fixes on branches added 40 to 90 % to a run, and CI took 91 to
+       116 of its 120 minutes.
+     - serious
+     - The sub-ADCs and the flash sense where their own stage's early
+       phase falls, while the previous stage still holds (design notes
+       2.11); hand-sized sub-ADC logic (2.12); `make cost`; the gain bench
+       at sign-off tolerances until its judged holds (3.14); test_mode with
+       its force bits played from an RTL run (4.11); the booster fault on
+       the one-minute loop bench.
+     - make cost, converter_sine, ota1_gain, test_mode; the minutes table
+       that `make test` prints.
+     - The sine is met at every corner: 1.828, 2.086, 1.728 and 1.595 LSB
+       at typical, slow, cold and fast (7.68 LSB cold before), 23 to 26
+       minutes a corner. 1,534 MOSFETs and 1,867 iterations a period
+       against 1,812 and 1,901 (make cost, typical). ota1_gain 3.4 minutes
+       at slow against 16, test_mode 18.1 against 45. The start-up row is
+       still its own 32-period bench: its locked figure is read from a
+       bench named startup, and benches share no results. CI_RESULT
+   * - D16
+     - The specification asks for a plain folded cascode in stages 3 to 7;
+       the backend redesign boosted its cascodes.
+     - serious
+     - No boosters. The bias copies have the diode's length (the OTAs ran
+       at 1.7 times their current), the refresh capacitors equal the main
+       ones and the refresh NMOS has its PMOS's length (design notes 2.13).
+     - backend_settle, backend_loop, converter_sine, startup.
+     - Common mode within 2 mV of vocm at fast (0.548 V stage 3, 0.549 V
+       stage 4, against 0.592 and 0.627 V). backend_settle still misses:
+       three attempts recorded in signoff/pending, the best stage 3 near
+       0.7 to 1.1 LSB against 0.1.

@@ -45,13 +45,13 @@ yet.
 | Stage-1 loop gain at 1 kHz (own row) | >= 58.94 dB | 66.97 dB | 62.94 dB | 66.29 dB | 70.54 dB | schematic, mdac1_loop, 72 dB times the bench's feedback factor of 2/9 (signoff sim) |
 | Stages 2 to 8 loop margin        | >= 60 deg    | 83.3 deg  | 81.8 deg  | 78.2 deg  | 83.4 deg  | schematic, backend_loop (signoff sim)   |
 | Stages 2 to 8 local loops        | >= 45 deg    | 66.7 deg  | 70.4 deg  | 65.6 deg  | 62.8 deg  | schematic, backend_loop (signoff sim)   |
-| Start-up                         | <= 5 us      | 1.009 us  | 1.075 us  | 1.075 us  | no figure | schematic, startup, 32 periods, judged against a final state the run shows (signoff sim); at fast the floor stages still move 0.40 mV a period at the end (2 % at 1.204 us) |
+| Start-up                         | <= 5 us      | 0.749 us  | 0.391 us  | 1.010 us  | 0.879 us  | schematic, startup, 32 periods, judged against a final state the run shows (signoff sim) |
 | Comparator threshold error       | <= 50 mV     | 37.7 mV   | 34.7 mV   | 30.7 mV   | 43.2 mV   | schematic, comparator_offset at a typed 0.55 V common mode, 10 samples at typical and one nominal run at the other corners (signoff sim, before the early-phase sensing) |
 | Sine code error (64 conversions) | <= 3 LSB     | 1.83 LSB  | 2.09 LSB  | 1.73 LSB  | 1.60 LSB  | schematic, converter_sine (signoff sim); 23 to 26 minutes a corner |
 | Power                            | <= 6 mW      | 3.19 mW   | -         | -         | -         | schematic, converter_sine (signoff sim); the analog supply, the references and vcm, without the logic, which runs as RTL |
 | Bootstrap device voltage (own row) | supply + 1 % | 11.7 mV margin | 10.4 mV | 10.5 mV | 13.1 mV | schematic, bootstrap_stress, inputs 0.3 V past full scale, held phases (signoff sim) |
 | Bootstrap edge voltage (own row) | <= 1.6 V     | 33.8 mV margin | 72.8 mV | 41.3 mV | 7.1 mV | schematic, bootstrap_stress, gate-source, gate-drain and drain-source at every instant against the kit's safe operating area; gate-bulk and drain-bulk open (signoff/pending) |
-| Backend residue error (own row)  | <= 0.1 LSB   | not run   |           |           |           | backend_settle is not in the sign-off run yet (signoff/pending) |
+| Backend residue error (own row)  | <= 0.1 LSB   | missed    | missed    | 0.78 LSB (missed) | 1.06 LSB (missed) | schematic, backend_settle, stage 3 worst; typical and slow of this revision not yet run outside the sign-off run (signoff/pending) |
 | Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode, signoff sim of 23 December after the level fix (design notes 3.8): 256.000 LSB each way against 256 ideal, eight levels within 0.0001 LSB of the plan; the row compares with the model's step, which is not built |
 | Model gain agreement, DNL, INL   |              | not built |           |           |           | needs the model                         |
 | Logic bench failures             | 0            | 0         |           |           |           | RTL in Icarus, logic_bench              |
@@ -62,10 +62,15 @@ The sine bench records the stage codes and its post-processor runs the
 logic's RTL on them in Icarus. The test-mode bench runs the RTL with its
 scan tester in Icarus first, plays the force bits into the converter, and
 replays the recorded codes through the RTL after.
-Figure 1 shows the typical-corner sine run of 23 December: the stimulus
-with the judged samples, the words with the fitted sine, and the error.
+Figure 1 shows the typical-corner sine run of 23 December on this
+revision: the stimulus with the judged samples, the words with the fitted
+sine, and the error.
 
 ![64-conversion sine at the typical corner](doc/sine_typical.png)
+
+Figure 2 shows the same sine at the cold corner, where the comparators now sense while the previous stage still holds (design notes 2.11).
+
+![64-conversion sine at the cold corner](doc/sine_cold.png)
 
 
 ## 3 Use
