@@ -92,8 +92,9 @@ after the early phase has fixed the sampled charge.
 ==============
 
 The main figures at the typical corner are listed below. Every figure
-comes from the schematic, in the sign-off run of 23 December (.ci/run on a
-clean clone); the README carries the figures at every corner. The power
+comes from the schematic, run one bench at a time by signoff sim on 23
+December on this revision's circuits; the README carries the figures at
+every corner. The power
 figure counts the analog supply, the references and the input common-mode
 source; the logic runs as RTL in the converter benches, so its supply is
 not included.
@@ -101,11 +102,11 @@ not included.
 =============================== ============ ============================
 Figure                          Typical      Bench
 =============================== ============ ============================
-Sine code error, 64 conversions 1.76 LSB     converter_sine
-Output codes reached            4 to 1019    converter_sine
-Power (analog, without logic)   3.79 mW      converter_sine
-Stage-1 OTA gain in the MDAC    82.8 dB      ota1_gain
-Stage-1 settling error at 30 ns 0.27 LSB     mdac1_settle
+Sine code error, 64 conversions 1.83 LSB     converter_sine
+Output codes reached            3 to 1020    converter_sine
+Power (analog, without logic)   3.19 mW      converter_sine
+Stage-1 OTA gain in the MDAC    82.6 dB      ota1_gain
+Stage-1 settling error at 30 ns 0.23 LSB     mdac1_settle
 Stage-1 loop margin             91.0 deg     mdac1_loop
 Start-up after the supply ramp  0.75 us      startup
 =============================== ============ ============================
@@ -118,10 +119,10 @@ Start-up after the supply ramp  0.75 us      startup
 
 .. figure:: startup_fast.png
 
-   Start-up at the fast corner, drawn by bamvik/plots.py (schematic, startup, sign-off run of
-   80adf17): the supply current and p1 after the ramp, and each stage's
-   hold-end common mode with its 2 % band and the final-state window. The
-   floor stages still move in the window, so the fast corner has no figure.
+   Start-up at the fast corner, drawn by bamvik/plots.py (schematic, startup,
+   signoff sim of 23 December): the supply current and p1 after the ramp,
+   and each stage's hold-end common mode with its 2 % band and the
+   final-state window; 0.879 us.
 
 .. figure:: bootstrap_stress_cold.png
 
