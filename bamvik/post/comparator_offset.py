@@ -18,8 +18,10 @@ READ_DELAY = 5e-9
 HOLD_DELAY = 25e-9
 EDGE_WINDOW = 3e-9
 # A first search step more than this from the ideal level means the
-# previous stage did not deliver the residue meant.
-START_TOLERANCE = 0.010
+# previous stage did not deliver the residue meant. A wrong D or slot is
+# 100 mV or more off, while a previous stage's own offset under mismatch
+# can reach 15 mV at its output.
+START_TOLERANCE = 0.040
 # decisions of one search may disagree by this much (solver tolerance)
 OVERLAP_TOLERANCE = 0.002
 LARGE_LEVEL = 0.35
