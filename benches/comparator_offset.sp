@@ -65,6 +65,11 @@ Rrn    rn    rn1  5
 Lrn    rn1   vrefn 1n
 Crn    rn1   0    1p
 Vic    ic    0 PWL(0 0 {ramp} 0.6)
+* Time points every 0.25 ns through the ramp and the first clock period,
+* where latches and bias nodes resolving in the rising supply stop the
+* solver (design notes 4.9); the source only places breakpoints.
+Vbrk   brk   0 PULSE(0 0.1 0 0.25n 0.25n 0.25n 1n 400)
+Rbrk   brk   0 1k
 Vck    ck    0 PULSE(0 {vdd} {tclock} 200p 200p {period/2-200p} {period})
 Rck    ck    clk  50
 

@@ -328,9 +328,35 @@ corner.
 3.4 Comparator threshold bench
 ------------------------------
 A ramp with 0.5 mV steps across each threshold needed about 400 clocks a
-sample. A successive-approximation search, halving the step each clock from
-32 mV to 0.25 mV, finds each threshold in 24 clocks: about 1 minute a
-sample at the typical corner.
+sample. A successive-approximation search, halving the step each clock,
+finds each threshold in a few clocks.
+
+The bench first drove stages 2 to 8 and the flash from ideal sources
+behind 50 ohm at 0.55 V. In the converter each comparator decides as its
+stage's early phase falls, while the previous OTA holds its output in
+closed loop, and the decision pulls that output's common mode down by 62 to
+97 mV at the typical corner and 30 to 64 mV at the cold corner within 0.8
+ns, while the ladder taps hardly move: the OTA's loop holds the difference,
+and its switched-capacitor common-mode loop acts only once a period.
+comparator_offset now takes each comparator's input from the real previous
+MDAC in its hold, with its own stage's MDAC sampling, in five chains behind
+stage 1, stage 2, stage 3, a floor stage and stage 8, each previous stage
+taking its input common mode from the stage before it in the same run. The
+search takes seven decisions from a 64 mV step (2 mV resolution, +-127 mV
+range), and the post reads the real residue at every decision and fails
+when a common mode still moves. On the circuits before the sub-ADC and
+backend changes of sections 2.12 and 2.13 (signoff sim of 23 and 24
+December, schematic), the cold corner's delivered common modes agree with
+the converter sine within 0 to 10 mV (stage 2, 518 mV against 522 mV). The
+worst thresholds without mismatch are 41.2 mV (typical), 45.1 mV (slow),
+101.4 mV (cold) and 45.2 mV (fast), always the stage-3 sub-ADC behind stage
+2, whose output common mode is the lowest, and two seeded samples at typical
+read 86.0 and 41.6 mV. Both thresholds move outward by the same amount, the
+overdrive effect of section 2.10, so the row comparator_threshold is missed
+at cold. The row comparator_large_input asks for no wrong decision at
++-0.4 V on every stage input, behind the real previous stage: none at any
+corner or sample. A run takes 11 to 14 minutes against about 1 before,
+because the backend common modes need about 20 periods to settle.
 
 3.5 Icarus ports wider than 32 bits
 -----------------------------------

@@ -387,7 +387,27 @@ run, unless stated otherwise.
      - Fix
      - Covered by
      - Result now
-D10_ROW
+   * - D10
+     - comparator_offset drove stages 2 to 8 and the flash at a typed 0.55 V
+       from ideal sources, so the kickback onto a held node could not show;
+       samples ran at typical only, while the README said every corner.
+     - serious
+     - Each comparator is driven from its real previous MDAC in hold, five
+       chains behind stage 1, stage 2, stage 3, a floor stage and stage 8,
+       each at the common mode its stage delivers in the same run (design
+       notes 3.4); the project row comparator_large_input (no wrong decision
+       at +-0.4 V on every stage input, every corner). Sign-off runs the
+       bench without mismatch at the four corners and with 10 seeded
+       samples at typical; the README says so.
+     - comparator_offset, rows comparator_threshold and
+       comparator_large_input; tests/test_comparator_offset.py.
+     - comparator_large_input met at every corner and sample run (0 wrong
+       decisions). comparator_threshold missed: 101.40 mV at cold and 99.35
+       mV at fast without mismatch on this revision (signoff sim of 24
+       December); before the sub-ADC and backend changes 41.2, 45.1, 101.4
+       and 45.2 mV at typical, slow, cold and fast and 86.0 mV in one of two
+       samples at typical. Open (signoff/pending). 11 to 14 minutes a run
+       against 1.1.
    * - D11
      - mdac1_loop's sampling deck failed its operating point at cold: the
        boost capacitor has no DC path in a static sampling state.
@@ -461,7 +481,8 @@ D10_ROW
        against 1,812 and 1,901 (make cost, typical). ota1_gain 3.4 minutes
        at slow against 16, test_mode 18.1 against 45. The start-up row is
        still its own 32-period bench: its locked figure is read from a
-       bench named startup, and benches share no results. CI_RESULT
+       bench named startup, and benches share no results. CI's minutes are in
+       signoff/pending (ci_budget).
    * - D16
      - The specification asks for a plain folded cascode in stages 3 to 7;
        the backend redesign boosted its cascodes.

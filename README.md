@@ -46,7 +46,8 @@ yet.
 | Stages 2 to 8 loop margin        | >= 60 deg    | 83.3 deg  | 81.8 deg  | 78.2 deg  | 83.4 deg  | schematic, backend_loop (signoff sim)   |
 | Stages 2 to 8 local loops        | >= 45 deg    | 66.7 deg  | 70.4 deg  | 65.6 deg  | 62.8 deg  | schematic, backend_loop (signoff sim)   |
 | Start-up                         | <= 5 us      | 0.749 us  | 0.391 us  | 1.010 us  | 0.879 us  | schematic, startup, 32 periods, judged against a final state the run shows (signoff sim) |
-| Comparator threshold error       | <= 50 mV     | 37.7 mV   | 34.7 mV   | 30.7 mV   | 43.2 mV   | schematic, comparator_offset at a typed 0.55 V common mode, 10 samples at typical and one nominal run at the other corners (signoff sim, before the early-phase sensing) |
+| Comparator threshold error       | <= 50 mV     | 41.2 mV   | 45.1 mV   | 101.4 mV (missed) | 99.4 mV (missed) | schematic, comparator_offset behind the real previous stages; sign-off runs one nominal run at each corner and 10 seeded samples at typical; cold and fast of this revision, typical and slow before its sub-ADC and backend changes (signoff sim) |
+| Comparators at +-0.4 V (own row) | 0 errors     | 0         | 0         | 0         | 0         | schematic, comparator_offset, every stage input at +-0.4 V behind its real previous stage (signoff sim) |
 | Sine code error (64 conversions) | <= 3 LSB     | 1.83 LSB  | 2.09 LSB  | 1.73 LSB  | 1.60 LSB  | schematic, converter_sine (signoff sim); 23 to 26 minutes a corner |
 | Power                            | <= 6 mW      | 3.19 mW   | -         | -         | -         | schematic, converter_sine (signoff sim); the analog supply, the references and vcm, without the logic, which runs as RTL |
 | Bootstrap device voltage (own row) | supply + 1 % | 11.7 mV margin | 10.4 mV | 10.5 mV | 13.1 mV | schematic, bootstrap_stress, inputs 0.3 V past full scale, held phases (signoff sim) |
