@@ -52,7 +52,7 @@ yet.
 | Power                            | <= 6 mW      | 3.19 mW   | -         | -         | -         | schematic, converter_sine (signoff sim); the analog supply, the references and vcm, without the logic, which runs as RTL |
 | Bootstrap device voltage (own row) | supply + 1 % | 11.7 mV margin | 10.4 mV | 10.5 mV | 13.1 mV | schematic, bootstrap_stress, inputs 0.3 V past full scale, held phases (signoff sim) |
 | Bootstrap edge voltage (own row) | <= 1.6 V     | 33.8 mV margin | 72.8 mV | 41.3 mV | 7.1 mV | schematic, bootstrap_stress, gate-source, gate-drain and drain-source at every instant against the kit's safe operating area; gate-bulk and drain-bulk open (signoff/pending) |
-| Backend residue error (own row)  | <= 0.1 LSB   | missed    | missed    | 0.78 LSB (missed) | 1.06 LSB (missed) | schematic, backend_settle, stage 3 worst; typical and slow of this revision not yet run outside the sign-off run (signoff/pending) |
+| Backend residue error (own row)  | <= 0.1 LSB   | 1.00 LSB (missed) | 1.49 LSB (missed) | 0.78 LSB (missed) | 1.06 LSB (missed) | schematic, backend_settle, stage 3 worst (signoff sim; signoff/pending) |
 | Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode, signoff sim of 23 December after the level fix (design notes 3.8): 256.000 LSB each way against 256 ideal, eight levels within 0.0001 LSB of the plan; the row compares with the model's step, which is not built |
 | Model gain agreement, DNL, INL   |              | not built |           |           |           | needs the model                         |
 | Logic bench failures             | 0            | 0         |           |           |           | RTL in Icarus, logic_bench              |
