@@ -24,15 +24,15 @@ Bamvik backend residue settling, stages 2 to 8 in one converter chain
 * and each stage down the chain still swings close to full scale. Each step
 * falls in the middle of stage 1's hold, so every sample is taken on a flat
 * input.
-* The bias releases the OTA preset about 0.34 us after the ramp, and the
-* backend common mode then settles for about 20 periods (design notes,
-* section 2.7). At the cold corner every hold-end common mode is within
-* 1 mV a period after 27 periods. The post judges the last two patterns and
-* fails when they differ by more than that.
+* The bias releases the OTA preset about 0.34 us after the ramp. At the
+* cold corner every hold-end common mode moves under 1 mV a period from 20
+* periods on, the stage-2 output the last (design notes, section 2.14). The
+* post judges the last two patterns and fails when they differ by more than
+* that.
 .param period=65.1n
 .param ramp=50n
 .param tclock={ramp}
-.param periods=28
+.param periods=22
 .param tstop={tclock + (periods + 0.25)*period}
 .param level=0.4
 .param pattern=4

@@ -12,8 +12,8 @@ Bamvik converter, 64-conversion sine at one corner
 * ---------------------------------------------------------------------------
 * Every bench source ramps with the supply over 50 ns, so the run starts
 * from a zero operating point, and the clock starts at the end of the ramp.
-* 64 conversions of 7 input cycles follow a preamble of 20 periods, 1.30 us,
-* against the start-up bench's slowest 1.204 us (fast corner), and five
+* 64 conversions of 7 input cycles follow a preamble of 14 periods, 0.91 us,
+* against the start-up bench's slowest 0.62 us (cold corner), and five
 * periods of pipeline latency.
 * Words are read half a period after the clock's rising edge, when dout is
 * steady.
@@ -22,7 +22,7 @@ Bamvik converter, 64-conversion sine at one corner
 .param fin={cycles/(64*period)}
 .param ramp=50n
 .param tclock={ramp}
-.param preamble={tclock + 20*period}
+.param preamble={tclock + 14*period}
 .param first={preamble + 5*period + period/2}
 .param tstop={first + 64*period}
 .param amplitude=0.199

@@ -8,14 +8,14 @@ ota1_gain: stage-1 OTA DC gain in the MDAC during hold
 * Timing
 * ----------------------------------------------------------------------------
 * The bias block releases the CMFB preset about 0.35 us after its current
-* comes up, and the judged holds follow a 16-period preamble. Conversions 0
+* comes up, and the judged holds follow a 10-period preamble. Conversions 0
 * and 2 sample vin1 and conversion 1 vin2; the repeat and the agreement of
 * the two pairs show whether the amplifier has reached its final state. The run
 * ends 2 ns after the last clock edge, so that the last hold's end is seen.
 .param period=65.1n
 .param ramp=50n
 .param tclock={ramp}
-.param preamble={tclock + 16*period}
+.param preamble={tclock + 10*period}
 .param conversions=3
 .param tstop={preamble + conversions*period + 2n}
 .param first={preamble - period/4}

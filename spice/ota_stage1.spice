@@ -113,10 +113,11 @@ XW16  yref   vss    cparasitic c=5f
 XCMP  voutp  vcmfb  cap_cmim w=8.9u l=8.9u
 XCMN  voutn  vcmfb  cap_cmim w=8.9u l=8.9u
 
-* Refresh capacitors, 30 fF
+* Refresh capacitors, 120 fF
 * Charged from vocm and vcmref in hold, shared with the main capacitors in sampling
-XCRP  rop    rcp    cap_cmim w=4.4u l=4.4u
-XCRN  ron    rcn    cap_cmim w=4.4u l=4.4u
+* Equal to the main ones, so each period corrects half of a common-mode error
+XCRP  rop    rcp    cap_cmim w=8.9u l=8.9u
+XCRN  ron    rcn    cap_cmim w=8.9u l=8.9u
 
 * Refresh switches, hold phase
 XSH1N rop    ckh    vocm   vss sg13_lv_nmos w=1u l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -115,10 +115,11 @@ XW16  yref   vss    cparasitic c=5f
 XCMP  voutp  vcmfb  cap_cmim w=6.3u l=6.3u
 XCMN  voutn  vcmfb  cap_cmim w=6.3u l=6.3u
 
-* Refresh capacitors, 15 fF
+* Refresh capacitors, 60 fF
 * Charged from vocm and vcmref in hold, shared with the main capacitors in sampling
-XCRP  rop    rcp    cap_cmim w=3.1u l=3.1u
-XCRN  ron    rcn    cap_cmim w=3.1u l=3.1u
+* Equal to the main ones, so each period corrects half of a common-mode error
+XCRP  rop    rcp    cap_cmim w=6.3u l=6.3u
+XCRN  ron    rcn    cap_cmim w=6.3u l=6.3u
 
 * Refresh switches, hold phase
 XSH1N rop    ckh    vocm   vss sg13_lv_nmos w=1u l=0.5u  ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
