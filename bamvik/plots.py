@@ -160,15 +160,84 @@ def bootstrap_stress(folder, output, label):
     figure.savefig(output, dpi=110)
 
 
+def ota1_gain(folder, output, label):
+    from bamvik.post import ota1_gain as post
+
+    folder = Path(folder)
+    found = results.figures(folder / "run.log")
+    start, period, count, supply = results.need(found, "preamble_s", "read_period_s", "conversions", "supply_v")
+    time, data = results.wrdata(folder / "gain.txt", 13)
+    voutp, voutn, sump, sumn, p1e, p2, csp, cfp, csn, cfn = data.T[:10]
+    sampled_input = (csp + cfp - csn - cfn) / 2
+    ends = start + period * np.arange(1, int(count) + 1)
+    opens, closes = ends - post.GUARD - post.WINDOW, ends - post.GUARD
+
+    figure, (stimulus, outputs, error) = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=True)
+    shown = time > start - 2 * period
+    stimulus.plot(time[shown] * 1e9, sampled_input[shown] * 1e3, linewidth=0.8, label="sampled input")
+    stimulus.plot(time[shown] * 1e9, p2[shown] * 20, linewidth=0.5, color="grey", label="p2 (x20)")
+    stimulus.set_ylabel("mV")
+    stimulus.legend(loc="upper right", fontsize=7)
+    stimulus.set_title(f"stage-1 OTA gain, {label}", fontsize=10)
+    outputs.plot(time[shown] * 1e9, (voutp - voutn)[shown] * 1e3, linewidth=0.8, label="voutp - voutn")
+    outputs.set_ylabel("mV")
+    error.plot(time[shown] * 1e9, (sump - sumn)[shown] * 1e6, linewidth=0.8, label="summing nodes")
+    error.set_ylim(-10, 10)
+    error.set_ylabel("uV")
+    error.set_xlabel("time (ns)")
+    for axis in (outputs, error):
+        for low, high in zip(opens, closes):
+            axis.axvspan(low * 1e9, high * 1e9, color="red", alpha=0.3)
+        axis.legend(loc="upper right", fontsize=7)
+    error.axvspan(opens[0] * 1e9, closes[0] * 1e9, color="red", alpha=0.3, label="judged windows")
+    error.legend(loc="upper right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+
+
+def backend_settle(folder, output, label):
+    from bamvik.post import backend_settle as post
+
+    folder = Path(folder)
+    found = results.figures(folder / "run.log")
+    period, change, supply = results.need(found, "read_period_s", "input_change_s", "supply_v")
+    pattern = int(results.need(found, "pattern_periods")[0])
+    time, data = results.wrdata(folder / "settle.txt", post.SHARED + post.PER_STAGE * len(post.STAGES))
+    p1e, p2e = data[:, 0], data[:, 1]
+
+    figure, axes = plt.subplots(len(post.STAGES), 1, figsize=(6.4, 7.2), sharex=True)
+    for axis, stage in zip(axes, post.STAGES):
+        base = stage.column
+        residue = data[:, base] - data[:, base + 1]
+        bsp, bfp, bsn, bfn = (data[:, base + 5 + k] for k in range(4))
+        sampled = (bsp + bfp - bsn - bfn) / 2
+        own, other = (p2e, p1e) if stage.even else (p1e, p2e)
+        pairs = post.conversions(time, own, other, supply, change)[-2 * pattern:]
+        reads = np.array([read for _, read in pairs])
+        samples = np.array([sample for sample, _ in pairs])
+        axis.plot(time * 1e6, residue, linewidth=0.6, label="output")
+        axis.plot(time * 1e6, sampled, linewidth=0.6, label="sampled input")
+        axis.plot(samples * 1e6, np.interp(samples, time, sampled), "o", markersize=2.5, label="judged samples")
+        axis.plot(reads * 1e6, np.interp(reads, time, residue), "x", markersize=3.5, color="red",
+                  label="judged reads")
+        axis.set_ylabel(f"stage {stage.number} (V)")
+        axis.legend(loc="upper left", fontsize=6, ncol=4)
+    axes[0].set_title(f"backend settling, {label}", fontsize=10)
+    axes[-1].set_xlabel("time (us)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=110)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet figures")
-    parser.add_argument("kind", choices=["sine", "test_mode", "startup", "bootstrap_stress"])
+    parser.add_argument("kind", choices=["sine", "test_mode", "startup", "bootstrap_stress", "ota1_gain", "backend_settle"])
     parser.add_argument("folder")
     parser.add_argument("output")
     parser.add_argument("--label", default="")
     arguments = parser.parse_args()
     {"sine": sine, "test_mode": test_mode, "startup": startup,
-     "bootstrap_stress": bootstrap_stress}[arguments.kind](arguments.folder, arguments.output, arguments.label)
+     "bootstrap_stress": bootstrap_stress, "ota1_gain": ota1_gain,
+     "backend_settle": backend_settle}[arguments.kind](arguments.folder, arguments.output, arguments.label)
 
 
 if __name__ == "__main__":
