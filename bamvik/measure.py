@@ -87,17 +87,23 @@ def to_db(gain):
 # ---------------------------------------------------------------------------
 # loop phase margin
 # ---------------------------------------------------------------------------
-def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees of a loop gain T(f) (negative feedback: 1 + T).
-
-    The crossing where |T| falls through one is interpolated on log frequency.
-    """
+def _sweep(frequency, loop_gain):
+    """A rising frequency sweep and a finite loop gain of the same length."""
     frequency = _finite_array(frequency, "frequency", minimum=2)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if loop_gain.shape != frequency.shape or not np.all(np.isfinite(loop_gain)):
         raise MeasureError("loop gain missing, garbled or of the wrong length")
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequency must rise")
+    return frequency, loop_gain
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees of a loop gain T(f) (negative feedback: 1 + T).
+
+    The crossing where |T| falls through one is interpolated on log frequency.
+    """
+    frequency, loop_gain = _sweep(frequency, loop_gain)
     magnitude = np.abs(loop_gain)
     above = magnitude >= 1
     crossings = np.nonzero(above[:-1] & ~above[1:])[0]
@@ -117,12 +123,7 @@ def phase_margin(frequency, loop_gain):
 
 def gain_db_at(frequency, loop_gain, at):
     """|T| in dB at frequency `at`, interpolated on log frequency inside the sweep."""
-    frequency = _finite_array(frequency, "frequency", minimum=2)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if loop_gain.shape != frequency.shape or not np.all(np.isfinite(loop_gain)):
-        raise MeasureError("loop gain missing, garbled or of the wrong length")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency must rise")
+    frequency, loop_gain = _sweep(frequency, loop_gain)
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasureError(f"{at:g} Hz lies outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
     magnitude = np.abs(loop_gain)
