@@ -10,14 +10,17 @@ Bamvik comparator thresholds behind the real previous stages
 * timing
 * ---------------------------------------------------------------------------
 * Slot n of a chain is one conversion of its previous stage: its input is
-* set 6 ns into that stage's sampling phase and the comparators under test
+* set as that stage's sampling phase begins and the comparators under test
 * decide as its hold ends. Chains a, c and d have an odd previous stage,
-* chains b and e an even one, half a period later. The backend common modes
-* settle slowly (design notes, section 2.7) and come within 1 mV of their
-* final level about 20 periods after the clock starts (typical corner), so
-* the searches start after the preamble. The flash search takes
-* three slots a step and the sub-ADC searches two, and they end together.
-* Two slots at +-Vref, the largest stage input that the redundancy allows,
+* chains b and e an even one, half a period later. Every bench edge falls on
+* a clock edge, because an edge of its own restarts the time step of every
+* device.
+* The stage-1 and stage-2 output common modes settle slowest, by about a
+* fifth of their error each period at the cold corner, so the sub-ADC
+* searches start after the preamble. The flash search takes three slots a
+* step and the sub-ADC searches two, and they end together, so the flash
+* starts earlier, behind stage 8, which settles within a few periods. Two
+* slots at +-Vref, the largest stage input that the redundancy allows,
 * follow.
 * The clock starts at 300 ns, close to where the bias releases the OTA
 * preset, because clocked periods before the release only cost run time.
@@ -26,18 +29,18 @@ Bamvik comparator thresholds behind the real previous stages
 .param period=65.1n
 .param ramp=50n
 .param tclock=300n
-.param preamble=21
-.param steps=7
+.param preamble=20
+.param steps=6
 .param first_step=64m
 .param stage1_start=2
-.param flash_start={preamble}
-.param subadc_start={preamble + steps}
-.param large_start={preamble + 3*steps}
+.param subadc_start={preamble}
+.param flash_start={preamble - steps}
+.param large_start={preamble + 2*steps}
 .param slots={large_start + 2}
-.param tstop={tclock + (slots + 1.5)*period}
+.param tstop={tclock + (slots + 1)*period}
 .param odd_offset=0
 .param even_offset={period/2}
-.param change=6n
+.param edge=200p
 .param vref=0.4
 
 * KLU at a 1e-3 tolerance halves the run time, and 1e-3 of the 0.5 V
@@ -67,10 +70,12 @@ Crn    rn1   0    1p
 Vic    ic    0 PWL(0 0 {ramp} 0.6)
 * Time points every 0.25 ns through the ramp and the first clock period,
 * where latches and bias nodes resolving in the rising supply stop the
-* solver (design notes 4.9); the source only places breakpoints.
-Vbrk   brk   0 PULSE(0 0.1 0 0.25n 0.25n 0.25n 1n 400)
+* solver (design notes 4.9); the sources only place breakpoints.
+Vbrk   brk   0 PULSE(0 0.1 0 0.25n 0.25n 0.25n 1n {ramp/1n})
 Rbrk   brk   0 1k
-Vck    ck    0 PULSE(0 {vdd} {tclock} 200p 200p {period/2-200p} {period})
+Vbrk2  brk2  0 PULSE(0 0.1 {tclock} 0.25n 0.25n 0.25n 1n {ceil(period/1n)})
+Rbrk2  brk2  0 1k
+Vck    ck    0 PULSE(0 {vdd} {tclock} {edge} {edge} {period/2-edge} {period})
 Rck    ck    clk  50
 
 * ---------------------------------------------------------------------------
@@ -194,94 +199,99 @@ Xcwl6n l6n 0 cparasitic c=20f
 * ---------------------------------------------------------------------------
 * slot schedule
 * ---------------------------------------------------------------------------
-* Each select switches `change` into a slot. upper_odd and upper_even are
-* high in the slots of upper thresholds; plus and minus mark the two slots
-* at +-Vref.
-.param change_odd={tclock + odd_offset + change}
-.param change_even={tclock + even_offset + change}
-.param stage1_on={change_odd + stage1_start*period}
-.param stage1_off={change_odd + (stage1_start + 2*steps)*period}
-.param flash_on={change_even + flash_start*period}
-.param plus_odd_on={change_odd + large_start*period}
-.param plus_even_on={change_even + large_start*period}
-Vupper_odd      upper_odd      0 PULSE(0 1 {change_odd}           1n 1n {period-1n} {2*period})
-Vupper_even     upper_even     0 PULSE(0 1 {change_even}          1n 1n {period-1n} {2*period})
-Vselect_f2      select_f2      0 PULSE(0 1 {flash_on}             1n 1n {period-1n} {3*period})
-Vselect_f1      select_f1      0 PULSE(0 1 {flash_on + period}    1n 1n {period-1n} {3*period})
-Vselect_f0      select_f0      0 PULSE(0 1 {flash_on + 2*period}  1n 1n {period-1n} {3*period})
-Vflash_idle     flash_idle     0 PWL(0 1 {flash_on} 1 {flash_on + 1n} 0)
-Vstage1_search  stage1_search  0 PWL(0 0 {stage1_on} 0 {stage1_on + 1n} 1 {stage1_off} 1 {stage1_off + 1n} 0)
-Vplus_odd       plus_odd       0 PULSE(0 1 {plus_odd_on}           1n 1n {period-1n} {4*period})
-Vminus_odd      minus_odd      0 PULSE(0 1 {plus_odd_on + period}  1n 1n {period-1n} {4*period})
-Vplus_even      plus_even      0 PULSE(0 1 {plus_even_on}          1n 1n {period-1n} {4*period})
-Vminus_even     minus_even     0 PULSE(0 1 {plus_even_on + period} 1n 1n {period-1n} {4*period})
+* Each select switches on the clock edge that starts a slot. upper_odd and
+* upper_even are high in the slots of upper thresholds; plus and minus mark
+* the two slots at +-Vref.
+.param slot_odd={tclock + odd_offset}
+.param slot_even={tclock + even_offset}
+.param slot_width={period - edge}
+.param stage1_on={slot_odd + stage1_start*period}
+.param stage1_off={slot_odd + (stage1_start + 2*steps)*period}
+.param flash_on={slot_even + flash_start*period}
+.param plus_odd_on={slot_odd + large_start*period}
+.param plus_even_on={slot_even + large_start*period}
+Vupper_odd      upper_odd      0 PULSE(0 1 {slot_odd}             {edge} {edge} {slot_width} {2*period})
+Vupper_even     upper_even     0 PULSE(0 1 {slot_even}            {edge} {edge} {slot_width} {2*period})
+Vselect_f2      select_f2      0 PULSE(0 1 {flash_on}             {edge} {edge} {slot_width} {3*period})
+Vselect_f1      select_f1      0 PULSE(0 1 {flash_on + period}    {edge} {edge} {slot_width} {3*period})
+Vselect_f0      select_f0      0 PULSE(0 1 {flash_on + 2*period}  {edge} {edge} {slot_width} {3*period})
+Vflash_idle     flash_idle     0 PWL(0 1 {flash_on} 1 {flash_on + edge} 0)
+Vstage1_search  stage1_search  0 PWL(0 0 {stage1_on} 0 {stage1_on + edge} 1 {stage1_off} 1 {stage1_off + edge} 0)
+Vplus_odd       plus_odd       0 PULSE(0 1 {plus_odd_on}           {edge} {edge} {slot_width} {4*period})
+Vminus_odd      minus_odd      0 PULSE(0 1 {plus_odd_on + period}  {edge} {edge} {slot_width} {4*period})
+Vplus_even      plus_even      0 PULSE(0 1 {plus_even_on}          {edge} {edge} {slot_width} {4*period})
+Vminus_even     minus_even     0 PULSE(0 1 {plus_even_on + period} {edge} {edge} {slot_width} {4*period})
 
 * ---------------------------------------------------------------------------
 * searches
 * ---------------------------------------------------------------------------
-* Each threshold is found by a successive-approximation search. Seven
+* Each threshold is found by a successive-approximation search. Six
 * decisions, with steps of 64 mV halving each time, leave the threshold in
-* a 2 mV gap within +-127 mV of its ideal level. The post reads the real
-* residue at every decision, so the gain and settling of the previous stage
-* do not enter the threshold.
+* a 4 mV gap within +-124 mV of its ideal level, so it is read to +-2 mV,
+* the disagreement that the post already allows between two decisions of
+* one search. The post reads the real residue at every decision, so the
+* gain and settling of the previous stage do not enter the threshold.
 * Each integrator holds one comparator's residue offset from its ideal
-* threshold. A gate opens 5 ns after each decision of that comparator for
-* 10 ns and carries size/10 A into 1 nF, which halves every round until
-* `steps` steps are done. An output above vdd/2 means the input was above
-* the threshold.
-.subckt search out gate offset start=0 round=130.2n steps=7 size=64m
-bstep   0       offset  i = v(gate) * {size/10} * pow(0.5, floor((time - {start}) / {round}))
+* threshold. A gate is open for the second half of the period after each
+* decision of that comparator, when its latch holds the decision and the
+* chain carries another comparator's input, and carries size*1n/width A
+* into 1 nF, which halves every round until `steps` steps are done. An
+* output above vdd/2 means the input was above the threshold.
+.subckt search out gate offset start=0 round=130.2n steps=6 size=64m width=32.55n
+bstep   0       offset  i = v(gate) * {size*1n/width} * pow(0.5, floor((time - {start}) / {round}))
 +                           * (time < {start + (steps - 0.5)*round} ? 1 : 0)
 +                           * (v(out) > {vdd/2} ? -1 : 1)
 cacc    offset  0       1n
 rleak   offset  0       1e12
 .ends search
 
-* gates open one slot after each searched decision
-.param gate_odd={tclock + odd_offset + period + 5n}
-.param gate_even={tclock + even_offset + period + 5n}
+* gates open half a period after each searched decision
+.param gate_odd={tclock + odd_offset + 3*period/2}
+.param gate_even={tclock + even_offset + 3*period/2}
+.param gate_width={period/2 - edge}
+.param gate_area={period/2}
 .param two_slots={2*period}
 .param three_slots={3*period}
-.param gate_stage1={gate_odd + stage1_start*period}
+.param gate_stage1={gate_odd - period/2 + stage1_start*period}
 .param gate_subadc_odd={gate_odd + subadc_start*period}
 .param gate_subadc_even={gate_even + subadc_start*period}
 .param gate_flash={gate_even + flash_start*period}
-Vgate_s1_hi     gate_s1_hi     0 PULSE(0 1 {gate_stage1}               1n 1n 9n {two_slots})
-Vgate_s1_lo     gate_s1_lo     0 PULSE(0 1 {gate_stage1 + period}      1n 1n 9n {two_slots})
-Vgate_odd_hi    gate_odd_hi    0 PULSE(0 1 {gate_subadc_odd}           1n 1n 9n {two_slots})
-Vgate_odd_lo    gate_odd_lo    0 PULSE(0 1 {gate_subadc_odd + period}  1n 1n 9n {two_slots})
-Vgate_even_hi   gate_even_hi   0 PULSE(0 1 {gate_subadc_even}          1n 1n 9n {two_slots})
-Vgate_even_lo   gate_even_lo   0 PULSE(0 1 {gate_subadc_even + period} 1n 1n 9n {two_slots})
-Vgate_f2        gate_f2        0 PULSE(0 1 {gate_flash}                1n 1n 9n {three_slots})
-Vgate_f1        gate_f1        0 PULSE(0 1 {gate_flash + period}       1n 1n 9n {three_slots})
-Vgate_f0        gate_f0        0 PULSE(0 1 {gate_flash + 2*period}     1n 1n 9n {three_slots})
+Vgate_s1_hi     gate_s1_hi     0 PULSE(0 1 {gate_stage1}               {edge} {edge} {gate_width} {two_slots})
+Vgate_s1_lo     gate_s1_lo     0 PULSE(0 1 {gate_stage1 + period}      {edge} {edge} {gate_width} {two_slots})
+Vgate_odd_hi    gate_odd_hi    0 PULSE(0 1 {gate_subadc_odd}           {edge} {edge} {gate_width} {two_slots})
+Vgate_odd_lo    gate_odd_lo    0 PULSE(0 1 {gate_subadc_odd + period}  {edge} {edge} {gate_width} {two_slots})
+Vgate_even_hi   gate_even_hi   0 PULSE(0 1 {gate_subadc_even}          {edge} {edge} {gate_width} {two_slots})
+Vgate_even_lo   gate_even_lo   0 PULSE(0 1 {gate_subadc_even + period} {edge} {edge} {gate_width} {two_slots})
+Vgate_f2        gate_f2        0 PULSE(0 1 {gate_flash}                {edge} {edge} {gate_width} {three_slots})
+Vgate_f1        gate_f1        0 PULSE(0 1 {gate_flash + period}       {edge} {edge} {gate_width} {three_slots})
+Vgate_f0        gate_f0        0 PULSE(0 1 {gate_flash + 2*period}     {edge} {edge} {gate_width} {three_slots})
 
 Xsearch_s1_hi   hi1  gate_s1_hi    offset_s1_hi  search start={gate_stage1 - 1n}
-+               round={two_slots} steps={steps} size={first_step}
++               round={two_slots} steps={steps} size={first_step} width={gate_area}
 Xsearch_s1_lo   lo1  gate_s1_lo    offset_s1_lo  search start={gate_stage1 + period - 1n}
-+               round={two_slots} steps={steps} size={first_step}
++               round={two_slots} steps={steps} size={first_step} width={gate_area}
 Xsearch_s2_hi   hi2  gate_odd_hi   offset_s2_hi  search start={gate_subadc_odd - 1n}
-+               round={two_slots} steps={steps} size={first_step}
++               round={two_slots} steps={steps} size={first_step} width={gate_area}
 Xsearch_s2_lo   lo2  gate_odd_lo   offset_s2_lo  search start={gate_subadc_odd + period - 1n}
-+               round={two_slots} steps={steps} size={first_step}
++               round={two_slots} steps={steps} size={first_step} width={gate_area}
 Xsearch_s3_hi   hi3  gate_even_hi  offset_s3_hi  search start={gate_subadc_even - 1n}
-+               round={two_slots} steps={steps} size={first_step}
++               round={two_slots} steps={steps} size={first_step} width={gate_area}
 Xsearch_s3_lo   lo3  gate_even_lo  offset_s3_lo  search start={gate_subadc_even + period - 1n}
-+               round={two_slots} steps={steps} size={first_step}
++               round={two_slots} steps={steps} size={first_step} width={gate_area}
 Xsearch_s4_hi   hi4  gate_odd_hi   offset_s4_hi  search start={gate_subadc_odd - 1n}
-+               round={two_slots} steps={steps} size={first_step}
++               round={two_slots} steps={steps} size={first_step} width={gate_area}
 Xsearch_s4_lo   lo4  gate_odd_lo   offset_s4_lo  search start={gate_subadc_odd + period - 1n}
-+               round={two_slots} steps={steps} size={first_step}
++               round={two_slots} steps={steps} size={first_step} width={gate_area}
 Xsearch_s6_hi   hi6  gate_odd_hi   offset_s6_hi  search start={gate_subadc_odd - 1n}
-+               round={two_slots} steps={steps} size={first_step}
++               round={two_slots} steps={steps} size={first_step} width={gate_area}
 Xsearch_s6_lo   lo6  gate_odd_lo   offset_s6_lo  search start={gate_subadc_odd + period - 1n}
-+               round={two_slots} steps={steps} size={first_step}
++               round={two_slots} steps={steps} size={first_step} width={gate_area}
 Xsearch_f2      f2   gate_f2       offset_f2     search start={gate_flash - 1n}
-+               round={three_slots} steps={steps} size={first_step}
++               round={three_slots} steps={steps} size={first_step} width={gate_area}
 Xsearch_f1      f1   gate_f1       offset_f1     search start={gate_flash + period - 1n}
-+               round={three_slots} steps={steps} size={first_step}
++               round={three_slots} steps={steps} size={first_step} width={gate_area}
 Xsearch_f0      f0   gate_f0       offset_f0     search start={gate_flash + 2*period - 1n}
-+               round={three_slots} steps={steps} size={first_step}
++               round={three_slots} steps={steps} size={first_step} width={gate_area}
 
 * ---------------------------------------------------------------------------
 * previous-stage inputs

@@ -1,11 +1,15 @@
 # ===========================================================================
 # test_comparator_offset.py  Known-answer tests of the threshold post
 # ===========================================================================
+import math
+import re
+
 import numpy as np
 import pytest
 
 from bamvik import measure
 from bamvik.post import comparator_offset as post
+from bamvik.spicerun import ROOT
 
 
 # ---------------------------------------------------------------------------
@@ -30,6 +34,15 @@ def test_search_finds_the_threshold_within_its_last_step(level):
     assert not pinned
     assert gap <= 0.0021
     assert found == pytest.approx(level, abs=0.0011)
+
+
+@pytest.mark.parametrize("level", [0.1237, 0.0612, 0.2231, -0.0236])
+def test_six_decisions_read_the_threshold_to_two_millivolts(level):
+    start = 0.1 if level > 0 else -0.1
+    found, gap, pinned = post.threshold(*sar(level, start, steps=6))
+    assert not pinned
+    assert gap <= 0.0041
+    assert found == pytest.approx(level, abs=0.0021)
 
 
 def test_order_of_the_decisions_does_not_matter():
@@ -138,3 +151,130 @@ def test_large_inputs_fail_when_the_input_is_not_the_one_meant():
     comparator = next(item for item in post.COMPARATORS if item.name == "s2_hi")
     with pytest.raises(measure.MeasureError, match="meant"):
         post.judge_large(run, comparator, 0)
+
+
+# ---------------------------------------------------------------------------
+# common mode through each chain's searches
+# ---------------------------------------------------------------------------
+STARTS = {"stage1": 2, "subadc": 20, "flash": 13}
+
+
+def test_chain_slots_cover_its_searches():
+    assert post.chain_slots(post.CHAIN_B, STARTS, 7) == list(range(20, 34))
+    assert post.chain_slots(post.CHAIN_E, STARTS, 7) == list(range(13, 34))
+
+
+def settling_run(slots, error, ratio):
+    """A run whose stage-1 output common mode is `error` low at the decision
+    of slot 2 and settles by `ratio` a slot."""
+    run = synthetic_run([True] * slots, slots=slots)
+    slot = np.clip(np.round((run.time - 300e-9) / 65.1e-9) - 3, 0, None)
+    mode = 0.540 - error * ratio ** slot
+    run.wave["o1p"] = mode + 0.05
+    run.wave["o1n"] = mode - 0.05
+    return run
+
+
+def test_settled_common_mode_passes():
+    run = settling_run(16, 0.002, 0.3)
+    last, moving = post.judge_common_mode(run, post.CHAIN_A, range(2, 16))
+    assert last == pytest.approx(0.540, abs=1e-6)
+    assert abs(moving) < post.CM_SLOPE
+
+
+def test_common_mode_still_moving_in_the_first_searched_slots_fails():
+    # within the limit over the last 12 of the 14 searched slots, not over all
+    run = settling_run(16, 0.008, 0.6)
+    modes = [run.common_mode(post.CHAIN_A, run.decision_time(post.CHAIN_A, slot)) for slot in range(2, 16)]
+    assert abs(post.slope(modes[-12:])) < post.CM_SLOPE
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        post.judge_common_mode(run, post.CHAIN_A, range(2, 16))
+
+
+def test_too_few_searched_slots_fail():
+    run = settling_run(16, 0.0, 0.5)
+    with pytest.raises(measure.MeasureError):
+        post.judge_common_mode(run, post.CHAIN_A, range(2, 10))
+
+
+# ---------------------------------------------------------------------------
+# deck schedule
+# ---------------------------------------------------------------------------
+def deck_parameters(text, vdd=1.2):
+    """Values of the deck's top-level .param lines, in order."""
+    values = {"vdd": vdd, "ceil": math.ceil}
+    for line in text.splitlines():
+        if not line.startswith(".param "):
+            continue
+        name, expression = line[len(".param "):].split("=", 1)
+        expression = expression.strip().strip("{}")
+        for unit, scale in (("n", "e-9"), ("p", "e-12"), ("m", "e-3")):
+            expression = re.sub(rf"(?<![\w.])(\d+(?:\.\d+)?){unit}\b", rf"\g<1>{scale}", expression)
+        values[name.strip()] = eval(expression, {"__builtins__": {}}, values)
+    return values
+
+
+def pulses(text, values):
+    """{source: (delay, rise, fall, width)} of every PULSE source at the top level."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"(V\w+)\s+\w+\s+0\s+PULSE\((.*)\)", line)
+        if not match:
+            continue
+        fields = re.findall(r"\{[^}]*\}|\S+", match.group(2))
+        numbers = []
+        for field in fields[2:6]:
+            expression = field.strip("{}")
+            for unit, scale in (("n", "e-9"), ("p", "e-12")):
+                expression = re.sub(rf"(?<![\w.])(\d+(?:\.\d+)?){unit}\b", rf"\g<1>{scale}", expression)
+            numbers.append(eval(expression, {"__builtins__": {}}, values))
+        found[match.group(1)] = tuple(numbers)
+    return found
+
+
+@pytest.fixture(scope="module")
+def deck():
+    text = (ROOT / "benches/comparator_offset.sp").read_text()
+    return text, deck_parameters(text)
+
+
+def test_schedule_of_the_deck(deck):
+    _, values = deck
+    steps = values["steps"]
+    assert values["stage1_start"] % 2 == 0 and values["subadc_start"] % 2 == 0
+    assert values["stage1_start"] + 2 * steps <= values["subadc_start"]
+    assert values["subadc_start"] + 2 * steps == values["large_start"]
+    assert values["flash_start"] + 3 * steps == values["large_start"]
+    # the last large-input decision, even chains, is read 25 ns after it
+    last = values["tclock"] + (values["large_start"] + 1 + 1.5) * values["period"]
+    assert values["tstop"] >= last + post.HOLD_DELAY
+
+
+def test_every_bench_edge_falls_on_a_clock_edge(deck):
+    text, values = deck
+    half, tclock, edge = values["period"] / 2, values["tclock"], values["edge"]
+    sources = pulses(text, values)
+    assert {"Vck", "Vupper_odd", "Vgate_f0", "Vplus_even"} <= set(sources)
+    for name, (delay, rise, fall, width) in sources.items():
+        if name.startswith("Vbrk"):
+            continue
+        assert rise == pytest.approx(edge) and fall == pytest.approx(edge), name
+        for corner in (delay, delay + rise + width):
+            phase = (corner - tclock) / half
+            assert corner >= tclock and phase == pytest.approx(round(phase), abs=1e-6), name
+
+
+def test_gates_open_half_a_period_after_their_decisions(deck):
+    text, values = deck
+    sources = pulses(text, values)
+    tclock, period = values["tclock"], values["period"]
+    decisions = {
+        "Vgate_s1_hi": tclock + (values["stage1_start"] + post.STAGE1.lag) * period,
+        "Vgate_odd_hi": tclock + (values["subadc_start"] + post.CHAIN_A.lag) * period,
+        "Vgate_even_hi": tclock + (values["subadc_start"] + post.CHAIN_B.lag) * period,
+        "Vgate_f2": tclock + (values["flash_start"] + post.CHAIN_E.lag) * period,
+    }
+    for name, decision in decisions.items():
+        delay, rise, fall, width = sources[name]
+        assert delay == pytest.approx(decision + period / 2), name
+        assert rise / 2 + width + fall / 2 == pytest.approx(values["gate_area"]), name

@@ -25,6 +25,8 @@ START_TOLERANCE = 0.040
 # decisions of one search may disagree by this much (solver tolerance)
 OVERLAP_TOLERANCE = 0.002
 LARGE_LEVEL = 0.35
+# common-mode slope limit over every slot of a chain's searches, at least
+# CM_SLOTS of them
 CM_SLOTS = 12
 CM_SLOPE = 0.25e-3
 
@@ -116,6 +118,15 @@ def search_slots(comparator, starts, steps):
     cycle = {"stage1": 2, "subadc": 2, "flash": 3}[comparator.search]
     first = starts[comparator.search] + comparator.phase
     return [first + cycle * step for step in range(steps)]
+
+
+def chain_slots(chain, starts, steps):
+    """Slots in which a chain's comparators are searched, in order."""
+    judged = sorted({slot for comparator in COMPARATORS if comparator.chain is chain
+                     for slot in search_slots(comparator, starts, steps)})
+    if not judged:
+        raise measure.MeasureError(f"{chain.name}: no comparator is searched behind it")
+    return judged
 
 
 class Run:
@@ -216,6 +227,15 @@ def judge_large(run, comparator, first_slot):
     return wrong, slowest
 
 
+def judge_common_mode(run, chain, slots):
+    """Common mode at a chain's last searched slot and its slope a slot."""
+    modes = [run.common_mode(chain, run.decision_time(chain, slot)) for slot in slots]
+    moving = slope(modes, max(CM_SLOTS, len(modes)))
+    if abs(moving) > CM_SLOPE:
+        raise measure.MeasureError(f"{chain.name} common mode still moves {moving * 1e3:+.3f} mV a slot")
+    return modes[-1], moving
+
+
 def main():
     folder = results.run_folder()
     found = results.figures(folder / "run.log")
@@ -228,6 +248,8 @@ def main():
         raise measure.MeasureError("the stage-1 and sub-ADC searches must start on an even slot")
     if starts["subadc"] + 2 * steps != int(large_start) or starts["flash"] + 3 * steps != int(large_start):
         raise measure.MeasureError("the searches do not end where the large inputs start")
+    if starts["stage1"] + 2 * steps > starts["subadc"]:
+        raise measure.MeasureError("the stage-1 search overlaps the stage-2 sub-ADC search on its input")
     time, data = results.wrdata(folder / "thresholds.txt", len(VECTORS))
     run = Run(time, data, tclock, period, supply)
 
@@ -249,19 +271,14 @@ def main():
             worst, worst_name = error, comparator.name
     print(f"worst comparator: {worst_name}")
 
-    # common modes, which must have stopped moving before the final steps
-    last_search = int(large_start) - 1
+    # common modes, which must have stopped moving through each chain's searches
     lowest, lowest_chain = float("inf"), None
     for chain in CHAINS:
-        slots = range(starts["flash"], last_search + 1)
-        modes = [run.common_mode(chain, run.decision_time(chain, slot)) for slot in slots]
-        moving = slope(modes)
-        if abs(moving) > CM_SLOPE:
-            raise measure.MeasureError(f"{chain.name} common mode still moves {moving * 1e3:+.3f} mV a slot")
-        print(f"cm_{chain.name}_mv = {modes[-1] * 1e3:.1f}")
+        last, moving = judge_common_mode(run, chain, chain_slots(chain, starts, steps))
+        print(f"cm_{chain.name}_mv = {last * 1e3:.1f}")
         print(f"cm_{chain.name}_slope_mv = {moving * 1e3:.3f}")
-        if modes[-1] < lowest:
-            lowest, lowest_chain = modes[-1], chain
+        if last < lowest:
+            lowest, lowest_chain = last, chain
     print(f"lowest common mode: {lowest_chain.stage}")
 
     # +-Vref at every stage input
