@@ -200,17 +200,21 @@ def test_too_few_searched_slots_fail():
 # ---------------------------------------------------------------------------
 # deck schedule
 # ---------------------------------------------------------------------------
+def evaluate(expression, values):
+    """A deck expression with SPICE scale suffixes, from known parameters."""
+    expression = expression.strip().strip("{}")
+    for unit, scale in (("n", "e-9"), ("p", "e-12"), ("m", "e-3")):
+        expression = re.sub(rf"(?<![\w.])(\d+(?:\.\d+)?){unit}\b", rf"\g<1>{scale}", expression)
+    return eval(expression, {"__builtins__": {}}, values)
+
+
 def deck_parameters(text, vdd=1.2):
     """Values of the deck's top-level .param lines, in order."""
     values = {"vdd": vdd, "ceil": math.ceil}
     for line in text.splitlines():
-        if not line.startswith(".param "):
-            continue
-        name, expression = line[len(".param "):].split("=", 1)
-        expression = expression.strip().strip("{}")
-        for unit, scale in (("n", "e-9"), ("p", "e-12"), ("m", "e-3")):
-            expression = re.sub(rf"(?<![\w.])(\d+(?:\.\d+)?){unit}\b", rf"\g<1>{scale}", expression)
-        values[name.strip()] = eval(expression, {"__builtins__": {}}, values)
+        if line.startswith(".param "):
+            name, expression = line[len(".param "):].split("=", 1)
+            values[name.strip()] = evaluate(expression, values)
     return values
 
 
@@ -219,16 +223,9 @@ def pulses(text, values):
     found = {}
     for line in text.splitlines():
         match = re.match(r"(V\w+)\s+\w+\s+0\s+PULSE\((.*)\)", line)
-        if not match:
-            continue
-        fields = re.findall(r"\{[^}]*\}|\S+", match.group(2))
-        numbers = []
-        for field in fields[2:6]:
-            expression = field.strip("{}")
-            for unit, scale in (("n", "e-9"), ("p", "e-12")):
-                expression = re.sub(rf"(?<![\w.])(\d+(?:\.\d+)?){unit}\b", rf"\g<1>{scale}", expression)
-            numbers.append(eval(expression, {"__builtins__": {}}, values))
-        found[match.group(1)] = tuple(numbers)
+        if match:
+            fields = re.findall(r"\{[^}]*\}|\S+", match.group(2))
+            found[match.group(1)] = tuple(evaluate(field, values) for field in fields[2:6])
     return found
 
 
