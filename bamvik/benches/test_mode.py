@@ -9,7 +9,7 @@ from bamvik import measure, replay, results, spicerun
 
 PERIOD = 65.1e-9
 TCLOCK = 100e-9
-PREAMBLE = 20
+PREAMBLE = 14
 LATENCY = 5
 LSB = 0.8 / 1024
 IDEAL_STEP = 256
