@@ -29,7 +29,7 @@ Bamvik comparator thresholds behind the real previous stages
 .param period=65.1n
 .param ramp=50n
 .param tclock=300n
-.param preamble=20
+.param preamble=14
 .param steps=6
 .param first_step=64m
 .param stage1_start=2
