@@ -60,7 +60,11 @@ def short_deck(text):
     start = text.index(".control")
     end = text.index(".endc")
     stop = f"{{tclock + {PERIODS}*period}}"
-    control = ".control\ntran 0.5n $&tcost\nrusage all\n.endc\n"
+    # The sine deck's own tran line (step, maximum step), so the cost follows it
+    steps = re.search(r"^tran\s+(\S+)\s+\$&tstop\b(.*)$", text[start:end], re.MULTILINE)
+    if not steps:
+        raise measure.MeasureError(f"{SINE_DECK} has no 'tran STEP $&tstop' line")
+    control = f".control\ntran {steps.group(1)} $&tcost{steps.group(2)}\nrusage all\n.endc\n"
     body = text[:start].replace(".csparam tstop={tstop}", f".csparam tcost={stop}")
     if ".csparam tcost" not in body:
         raise measure.MeasureError(f"{SINE_DECK} no longer sets tstop as this script expects")

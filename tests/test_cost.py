@@ -53,6 +53,18 @@ def test_short_deck_stops_after_its_periods():
     assert "wrdata" not in text and "title" not in text
 
 
+def test_short_deck_keeps_the_maximum_step():
+    deck = ("title\n.param tclock=50n\n.param period=65.1n\n.csparam tstop={tstop}\n"
+            ".control\ntran 0.5n $&tstop 0 2n\n.endc\n.end\n")
+    assert "tran 0.5n $&tcost 0 2n\n" in cost.short_deck(deck)
+
+
+def test_short_deck_without_its_tran_line_fails():
+    deck = "title\n.csparam tstop={tstop}\n.control\ntran 0.5n 10n\n.endc\n.end\n"
+    with pytest.raises(measure.MeasureError):
+        cost.short_deck(deck)
+
+
 def test_short_deck_without_its_stop_fails():
     with pytest.raises(measure.MeasureError):
         cost.short_deck("title\n.control\ntran 1n 10n\n.endc\n.end\n")
