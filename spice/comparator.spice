@@ -12,6 +12,15 @@ xrefn  pl   refn tail vss sg13_lv_nmos w=8u   l=0.35u ng=4 as=2.12p ad=1.52p ps=
 xinn   pr   vin  tail vss sg13_lv_nmos w=8u   l=0.35u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u ; matches xinp
 xrefp  pr   refp tail vss sg13_lv_nmos w=8u   l=0.35u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u ; matches xinp
 
+* kickback dummies
+* Each input carries an NMOS with source and drain on the clock. Its channel,
+* formed while the clock is low, returns to the input as the clock rises
+* about the charge that the input devices draw as they turn on and their
+* drains fall, so the held stage output keeps its common mode through the
+* decision. About half the input device's width balances that charge.
+xdp    clk  vip  clk  vss sg13_lv_nmos w=4.5u l=0.35u ng=2 as=1.19p ad=0.86p ps=7.9u pd=5.26u
+xdn    clk  vin  clk  vss sg13_lv_nmos w=4.5u l=0.35u ng=2 as=1.19p ad=0.86p ps=7.9u pd=5.26u
+
 * latch
 xnl    xl   xr   pl   vss sg13_lv_nmos w=1.5u l=0.2u  ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; longer than minimum for its offset
 xnr    xr   xl   pr   vss sg13_lv_nmos w=1.5u l=0.2u  ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
