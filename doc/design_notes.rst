@@ -291,6 +291,66 @@ end of the run at fast and were not taken. backend_loop reads 83.25/66.72,
 fast. The row backend_settle (0.1 LSB a stage) stays open: stage 3 needs
 about ten times more loop gain than the plain folded cascode gives.
 
+2.14 Stage-1 and stage-2 refresh capacitors
+-------------------------------------------
+After section 2.13 the slowest common modes of the converter were the
+stage-1 and stage-2 outputs. Their switched-capacitor CMFB shared a refresh
+capacitor of a quarter of the main one each period (30 against 120 fF in
+stage 1, 15 against 60 fF in stage 2), so a common-mode error fell to 0.8
+of itself a period. At the cold corner a common mode still moved 0.8 mV a
+period 24 periods after the ramp, and every converter bench carried a
+preamble for it. The refresh capacitors now equal the main ones, as in the backend,
+and half of an error is corrected each period. The device count is
+unchanged.
+
+On the schematic (signoff sim of 24 December, one corner a run), start-up
+reads 0.554, 0.391, 0.619 and 0.521 us at typical, slow, cold and fast
+against 0.749, 0.391, 1.010 and 0.879 us, and the start-up post's
+final-state checks pass from 20 periods on at every corner (read from the
+runs cut short), so the start-up bench runs 22 periods against 32. The
+stage-1 and stage-2 common modes at cold settle at 546.1 and 534.0 mV
+against 541.7 and 525.9 mV. mdac1_settle reads 0.358 LSB at cold against
+0.343, mdac1_loop 87.20/64.45 deg and backend_loop 78.22/65.58 deg at
+cold, both unchanged. backend_settle passes its final-state checks from 20
+periods on at cold, and its figures do not change when the run is cut
+there (0.788 LSB at cold against 0.779 before, 1.061 at fast against
+1.061), so it runs 22 periods against 28; ota1_gain reads 80.23 dB at cold
+after a 10-period preamble against 80.16 dB after 16, its two pairs
+0.01 dB apart. The sine's preamble is 14 periods against 20, and the sine
+reads 1.683 LSB at cold and 1.595 LSB at fast with it (before the
+comparator change of section 2.15); test_mode's preamble is 14 periods too,
+and its step still reads 256 LSB each way at slow.
+
+2.15 Comparator kickback dummies
+--------------------------------
+Each comparator input now carries an NMOS of 4.5 um by 0.35 um with its
+source and drain on the comparator clock. Its channel, formed while the
+clock is low, flows back into the input as the clock rises, and so returns
+about the charge that the input devices draw as they turn on and their
+drains fall. Without it the held stage-8 output at -40 C lost 53 mV of
+common mode and 38 of 302 mV of difference within 0.6 ns, and the
+differential-difference quad read every backend threshold about 1.4 to 1.6
+times too far out (section 3.4). On a reduced copy of the threshold bench
+at cold (chains behind stages 2 and 8, schematic), dummies of 4, 5 and 8 um
+read the stage-3 threshold at 145, 137 and 113 mV against 205 mV without,
+and 6 um on the whole bench pushed the stage-4, stage-6 and flash thresholds
+inward by up to 24 mV, so 4.5 um centres the backend sub-ADCs. The
+comparator has 25 devices against 23, the converter 38 more MOSFETs.
+
+On comparator_offset without mismatch (signoff sim of 24 December,
+schematic, with the refresh capacitors of section 2.14) the worst threshold
+errors are 12.5 mV at typical, 9.8 mV at slow, 22.2 mV at cold and 19.9 mV
+at fast, against 83.1, 71.5, 101.4 and 99.4 mV before. One seeded sample at
+typical, run before the refresh capacitors, read 17.4 mV. No decision at +-0.4 V is wrong, and the slowest
+decision takes 1.06 ns at cold against 0.95 ns. The cold figure is the
+stage-3 sub-ADC behind stage 2, whose output sits at 529 mV against the
+taps' 550 mV: on the comparator alone at -40 C with stiff inputs the
+threshold reads 137.6 mV at a 519 mV common mode and 102.8 mV at 550 mV,
+because gm/Id is about 15/V there, so what remains is the common mode that
+the stage delivers. Separate current-limited tails for the two pairs read
+134 to 143 mV at a 0.50 V common mode on the comparator alone at cold, with
+decisions 2.5 to 6 times slower, and were not taken.
+
 3. Benches
 ==========
 
@@ -342,8 +402,8 @@ comparator_offset now takes each comparator's input from the real previous
 MDAC in its hold, with its own stage's MDAC sampling, in five chains behind
 stage 1, stage 2, stage 3, a floor stage and stage 8, each previous stage
 taking its input common mode from the stage before it in the same run. The
-search takes seven decisions from a 64 mV step (2 mV resolution, +-127 mV
-range), and the post reads the real residue at every decision and fails
+search takes six decisions from a 64 mV step (a 4 mV gap within +-124 mV,
+so a threshold is known to +-2 mV), and the post reads the real residue at every decision and fails
 when a common mode still moves. On the circuits before the sub-ADC and
 backend changes of sections 2.12 and 2.13 (signoff sim of 23 and 24
 December, schematic), the cold corner's delivered common modes agree with
@@ -355,8 +415,9 @@ read 86.0 and 41.6 mV. Both thresholds move outward by the same amount, the
 overdrive effect of section 2.10, so the row comparator_threshold is missed
 at cold. The row comparator_large_input asks for no wrong decision at
 +-0.4 V on every stage input, behind the real previous stage: none at any
-corner or sample. A run takes 11 to 14 minutes against about 1 before,
-because the backend common modes need about 20 periods to settle.
+corner or sample. A run took 11 to 14 minutes against about 1 before,
+and takes about 7 to 9 since section 3.15. The kickback dummies of
+section 2.15 bring the thresholds within the row.
 
 3.5 Icarus ports wider than 32 bits
 -----------------------------------
@@ -497,6 +558,30 @@ that has not settled: with a 4-period preamble the slow corner failed them
 (summing-node error still 1.9 mV). With 16 periods it read 77.90 dB at
 slow and 80.16 dB at cold in 3.4 and about 4 minutes (signoff sim of 23
 December, schematic), against 77.91 and 80.29 dB from the 24-period bench.
+
+3.15 Cost of the comparator threshold bench
+-------------------------------------------
+A comparator_offset run at the typical corner took 11.9 minutes and 23,664
+time points for its 1,400 MOSFETs (signoff sim of 24 December, schematic,
+no mismatch). Breakpoints every 0.25 ns up to 400 ns put 5,353 points
+before the clock and 2,283 in its first two periods, and each later period
+cost about 370 points: about 125 from the 0.5 ns maximum step, about 115
+at each clock edge, where the latches regenerate, and about 30 from the
+bench's own edges between the clock edges. The bench now places
+breakpoints through the ramp and the first clock period only, and switches
+every input, select and search gate on a clock edge with a 200 ps edge. A
+search reads six decisions. The flash search starts behind stage 8, which
+settles early, and ends with the sub-ADC searches, which start as soon as
+the stage-1 search has left chain a's input (slot 14, since section 2.14;
+slot 20 before it, when the stage-1 and stage-2 common modes recovered a
+fifth of their error a period at cold). The post judges each chain's
+common-mode slope over every slot of its own searches. The clock still
+starts at 300 ns, because the stage-1 search needs the bias up. Before the
+common-mode change of section 2.14 the runs took 7.8 minutes at typical,
+7.6 at cold, 7.3 at slow and 9.3 at fast, and 7.9 and 8.1 in two seeded
+samples, with thresholds within 1.1 mV of the old bench's at typical and
+cold. With it and the dummies of section 2.15 the cold run's common modes
+move at most 0.11 mV a slot through the searches against the post's 0.25 mV.
 
 4. Simulation time
 ==================
@@ -683,9 +768,14 @@ Revision                              MOSFETs   Iterations   Accepted  Rejected 
 ===================================== ========= ============ ========= ========= =========
 early-phase sensing, kit-cell sub-ADC 1,812     1,901        566       110       7.57
 hand-sized sub-ADC (section 2.12)     1,534     1,867        568       110       6.20
+kickback dummies (section 2.15)       1,572     1,898        579       113       7.18
 ===================================== ========= ============ ========= ========= =========
 
-The sub-ADCs take 736 of the 1,534 devices (92 each) and the flash 77.
+The sub-ADCs take 736 of the 1,534 devices (92 each) and the flash 77;
+with the kickback dummies 768 of 1,572 (96 each) and 83. The last row ran
+on 24 December with four other simulations on the machine, so its minutes
+are high against its iterations; the refresh capacitors of section 2.14
+changed no device count.
 
 4.11 Test-mode force bits played from an RTL run
 ------------------------------------------------
@@ -707,3 +797,21 @@ fails it. At the slow corner (signoff sim of 23 December, schematic, before
 the sub-ADC and backend changes of sections 2.12 and 2.13) the pins switched
 0.31 to 0.34 ns after each capture edge, all 32 forced words were tagged,
 and the step read 256.000 LSB each way, in 18.1 minutes against 45.
+
+4.12 Step control of the converter decks
+----------------------------------------
+The converter decks take ngspice's default maximum step, the 0.5 ns tran
+step, and trtol at its default of 7. In a settled period of the sine at
+typical, 223 of the 365 time points fell within 2.5 ns of the clock edges
+and 107 were full 0.5 ns steps. Over the first 20 periods a 2 ns maximum
+step cut the iterations a period from 1,880 to 1,671, and a 2 ns step with
+trtol = 14 to 1,293, and neither moved a stage read by more than 0.03 LSB
+at the input (make cost copies, typical, signoff sim of 24 December,
+schematic). Neither is used. With the 2 ns step the whole sine stopped
+with 'timestep too small' at sup1 on the rising clock edge of period 59 at
+typical, and of period 61 with trtol = 14 as well, and the pair stopped at
+144 ns at cold, just after the last breakpoint. trtol = 14 alone ran the
+whole sine with 22 % fewer time points and gave the same 64 words at
+typical, but at cold the stage-3 sub-ADC decided differently on some holds
+and two words moved by 3 LSB. The decks keep their settings; `make cost`
+now takes its tran line from the sine deck, so the two can't drift apart.

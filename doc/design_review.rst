@@ -402,12 +402,13 @@ run, unless stated otherwise.
      - comparator_offset, rows comparator_threshold and
        comparator_large_input; tests/test_comparator_offset.py.
      - comparator_large_input met at every corner and sample run (0 wrong
-       decisions). comparator_threshold missed: 101.40 mV at cold and 99.35
-       mV at fast without mismatch on this revision (signoff sim of 24
-       December); before the sub-ADC and backend changes 41.2, 45.1, 101.4
-       and 45.2 mV at typical, slow, cold and fast and 86.0 mV in one of two
-       samples at typical. Open (signoff/pending). 11 to 14 minutes a run
-       against 1.1.
+       decisions). comparator_threshold was missed on the corrected bench
+       (83.1, 71.5, 101.4 and 99.4 mV at typical, slow, cold and fast) and
+       is met after the kickback dummies of design notes 2.15 with the
+       refresh capacitors of 2.14: 12.5, 9.8, 22.2 and 19.9 mV, and 17.4
+       mV in one seeded sample at typical (before the capacitors) (signoff sim of 24 December); the
+       sign-off run's ten samples are in its report. 7 to 9.5 minutes a run
+       against 11 to 14 (design notes 3.15).
    * - D11
      - mdac1_loop's sampling deck failed its operating point at cold: the
        boost capacitor has no DC path in a static sampling state.
@@ -447,7 +448,9 @@ run, unless stated otherwise.
      - Open (signoff/pending). Plain folded cascode before this revision,
        stage 3 worst: 1.465, 2.024, 0.961 and 3.452 LSB at typical, slow,
        cold and fast; stage 2 0.164 LSB at cold. 5.4 to 7.4 minutes a
-       corner against 5, set by the slow backend common mode.
+       corner against 5, set by the slow backend common mode; 22 periods
+       against 28 since the stage-1 and stage-2 refresh capacitors of
+       design notes 2.14.
    * - D14
      - bootstrap_stress masked the clock edges; XMo1 saw 1.56 V
        drain-source at the turn-off edge at cold, unjudged.
@@ -480,9 +483,15 @@ run, unless stated otherwise.
        minutes a corner. 1,534 MOSFETs and 1,867 iterations a period
        against 1,812 and 1,901 (make cost, typical). ota1_gain 3.4 minutes
        at slow against 16, test_mode 18.1 against 45. The start-up row is
-       still its own 32-period bench: its locked figure is read from a
-       bench named startup, and benches share no results. CI's minutes are in
-       signoff/pending (ci_budget).
+       still its own bench: its locked figure is read from a bench named
+       startup, and benches share no results. Since then the stage-1 and
+       stage-2 refresh capacitors (design notes 2.14) shortened the
+       start-up bench to 22 periods, backend_settle to 22, and the gain,
+       sine and test-mode preambles; the comparator bench takes 7 to 9.5
+       minutes a run against 11 to 14 (3.15); a longer maximum step and a
+       doubled trtol were tried on the sine and not taken (4.12). The
+       budget of 200 bench core-minutes is still missed: signoff/pending
+       (ci_budget) and the sign-off run's minutes table.
    * - D16
      - The specification asks for a plain folded cascode in stages 3 to 7;
        the backend redesign boosted its cascodes.
