@@ -107,7 +107,7 @@ def startup(folder, output, label):
     latest = ramp_end
     for stage in range(1, 9):
         outp, outn = data[:, 2 * stage], data[:, 2 * stage + 1]
-        reads = ends - 0.5e-9 if stage % 2 == 0 else ends + period / 2 - 0.5e-9
+        reads = ends - post.READ_BEFORE if stage % 2 == 0 else ends + period / 2 - post.READ_BEFORE
         reads = reads[reads < time[-1]]
         common = np.interp(reads, time, (outp + outn) / 2)
         name = f"stage {stage}"
@@ -228,16 +228,62 @@ def backend_settle(folder, output, label):
     figure.savefig(output, dpi=110)
 
 
+def comparator_offset(folder, output, label):
+    from bamvik.post import comparator_offset as post
+
+    folder = Path(folder)
+    found = results.figures(folder / "run.log")
+    (tclock, period, steps, stage1_start, flash_start, subadc_start, large_start,
+     supply) = results.need(found, "tclock_s", "read_period_s", "search_steps", "stage1_start_slot",
+                            "flash_start_slot", "subadc_start_slot", "large_start_slot", "supply_v")
+    starts = {"stage1": int(stage1_start), "subadc": int(subadc_start), "flash": int(flash_start)}
+    time, data = results.wrdata(folder / "thresholds.txt", len(post.VECTORS))
+    run = post.Run(time, data, tclock, period, supply)
+    shown = [name for name in ("s3_hi", "s3_lo", "flash_f2")]
+    chosen = [comparator for comparator in post.COMPARATORS if comparator.name in shown]
+
+    figure, axes = plt.subplots(len(chosen) + 1, 1, figsize=(6.4, 7.2), sharex=True)
+    for axis, comparator in zip(axes, chosen):
+        chain = comparator.chain
+        positive, negative = chain.inputs
+        residue = run.wave[positive] - run.wave[negative]
+        axis.plot(time * 1e6, residue * 1e3, linewidth=0.5, color="grey", label=f"{chain.stage}")
+        for slot in post.search_slots(comparator, starts, int(steps)):
+            when = run.decision_time(chain, slot)
+            above, _ = run.decided(comparator, when)
+            axis.plot(when * 1e6, run.residue(chain, when) * 1e3, "^" if above else "v",
+                      color="red" if above else "blue", markersize=4)
+        axis.axhline(comparator.share * 0.4e3, color="black", linewidth=0.6, linestyle=":")
+        axis.set_ylabel(f"{comparator.name} (mV)")
+        axis.set_ylim(comparator.share * 400 - 160, comparator.share * 400 + 160)
+        axis.legend(loc="upper left", fontsize=6)
+    axes[0].set_title(f"comparator thresholds (judged decisions: up above, down below), {label}", fontsize=9)
+    for chain in post.CHAINS:
+        positive, negative = chain.inputs
+        common = (run.wave[positive] + run.wave[negative]) / 2
+        slots = post.chain_slots(chain, starts, int(steps))
+        instants = np.array([run.decision_time(chain, slot) for slot in slots])
+        line, = axes[-1].plot(time * 1e6, common, linewidth=0.4, label=chain.stage)
+        axes[-1].plot(instants * 1e6, np.interp(instants, time, common), ".", markersize=3,
+                      color=line.get_color())
+    axes[-1].set_ylim(0.4, 0.7)
+    axes[-1].set_ylabel("common mode (V)")
+    axes[-1].set_xlabel("time (us)")
+    axes[-1].legend(loc="lower right", fontsize=5, ncol=3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet figures")
-    parser.add_argument("kind", choices=["sine", "test_mode", "startup", "bootstrap_stress", "ota1_gain", "backend_settle"])
+    parser.add_argument("kind", choices=["sine", "test_mode", "startup", "bootstrap_stress", "ota1_gain", "backend_settle", "comparator_offset"])
     parser.add_argument("folder")
     parser.add_argument("output")
     parser.add_argument("--label", default="")
     arguments = parser.parse_args()
     {"sine": sine, "test_mode": test_mode, "startup": startup,
      "bootstrap_stress": bootstrap_stress, "ota1_gain": ota1_gain,
-     "backend_settle": backend_settle}[arguments.kind](arguments.folder, arguments.output, arguments.label)
+     "backend_settle": backend_settle, "comparator_offset": comparator_offset}[arguments.kind](arguments.folder, arguments.output, arguments.label)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,12 @@ from bamvik import measure, results
 TOLERANCE = 0.02
 CM_STEP_V = 0.5e-3
 CURRENT_STEP = 1e-3
+# Each hold-end common mode is read this long before the stage's phase
+# falls. The next stage's comparators fire where its early phase falls, up
+# to 0.72 ns ahead (cold corner), and a read inside their decision picks up
+# the kickback transient, which alternated by up to 2.5 mV from period to
+# period at cold and slow.
+READ_BEFORE = 1.0e-9
 
 
 def settle_time(instants, values, step):
@@ -46,11 +52,11 @@ def main():
     print(f"bias_settle_us = {(worst - ramp_end) * 1e6:.3f}")
     print(f"final_current_ma = {final_current * 1e3:.4f}")
 
-    # each stage's output common mode at the end of its hold, 0.5 ns before its phase falls
+    # each stage's output common mode at the end of its hold, before the next stage decides
     steps = []
     for stage in range(1, 9):
         outp, outn = data[:, 2 * stage], data[:, 2 * stage + 1]
-        reads = ends - 0.5e-9 if stage % 2 == 0 else ends + period / 2 - 0.5e-9
+        reads = ends - READ_BEFORE if stage % 2 == 0 else ends + period / 2 - READ_BEFORE
         reads = reads[reads < time[-1]]
         common = np.interp(reads, time, (outp + outn) / 2)
         when, final, last_step = settle_time(reads, common, CM_STEP_V)
