@@ -62,6 +62,15 @@ def stage_deck(state, supply, decision=0):
     other = loops.PHASES[loops.OTHER[state]]
     text += f"Xload op on o2p o2n vrefp vrefn vcmi t3 ib2 pre preb {other} vdd 0 mdac2_load\n"
     text += "Xdet  op on t4 t2 vdd lo lo lo lo h l a b c d e f vdd 0 subadc\n"
+    # The sampling state has a second operating point with both switches off.
+    # At -40 C, with the comparators' kickback dummies on the stage outputs,
+    # source stepping failed and gmin stepping ended there (plates 199 mV
+    # from their inputs), so the solver starts from the boosted gate. The
+    # plate check still fails a switch that is not on.
+    if state == "sampling":
+        boost = 0.6 + supply
+        text += (f".nodeset v(xbsp.gate)={boost:.3f} v(xbsp.top)={boost:.3f} "
+                 f"v(xbsn.gate)={boost:.3f} v(xbsn.top)={boost:.3f}\n")
     probes = loops.probes("xdut", ota.lower(), "ota_stage1")
     if state == "hold":
         probes["diff"] = loops.differential("xdut", "op", "on")
