@@ -87,46 +87,73 @@ comparator decision (1 mV)          0.31 ns  0.64 ns  0.20 ns  <= 0.8 ns
 
 The sub-ADCs decide on the complement of their stage's main sampling phase,
 after the early phase has fixed the sampled charge.
+The comparator decision time above predates the kickback dummies of the
+design notes (section 2.15), which slow the slowest decision at +-0.4 V
+behind a real stage from 0.95 to 1.06 ns at cold (comparator_offset,
+signoff sim of 24 December, schematic).
 
 5. Performance
 ==============
 
 The main figures at the typical corner are listed below. Every figure
-comes from the schematic, run one bench at a time by signoff sim on 23
-December on this revision's circuits; the README carries the figures at
-every corner. The power
-figure counts the analog supply, the references and the input common-mode
-source; the logic runs as RTL in the converter benches, so its supply is
-not included.
+comes from the schematic, in the sign-off run of 2449e41 (.ci/run on a
+clean clone, 24 December) except the loop margin, which comes from a
+signoff sim run of cc1ee84 after the loop bench's operating-point fix; the
+README carries the figures at every corner. The power figure counts the
+analog supply, the references and the input common-mode source; the logic
+runs as RTL in the converter benches, so its supply is not included.
 
 =============================== ============ ============================
 Figure                          Typical      Bench
 =============================== ============ ============================
-Sine code error, 64 conversions 1.83 LSB     converter_sine
-Output codes reached            3 to 1020    converter_sine
-Power (analog, without logic)   3.19 mW      converter_sine
+Sine code error, 64 conversions 1.17 LSB     converter_sine
+Power (analog, without logic)   3.20 mW      converter_sine
 Stage-1 OTA gain in the MDAC    82.6 dB      ota1_gain
-Stage-1 settling error at 30 ns 0.23 LSB     mdac1_settle
-Stage-1 loop margin             91.0 deg     mdac1_loop
-Start-up after the supply ramp  0.75 us      startup
+Stage-1 settling error at 30 ns 0.28 LSB     mdac1_settle
+Stage-1 loop margin             90.8 deg     mdac1_loop
+Start-up after the supply ramp  0.55 us      startup
+Comparator threshold error      12.5 mV      comparator_offset
 =============================== ============ ============================
+
+The figures below are drawn by bamvik/plots.py from bench run folders of
+24 December on this revision's circuits (schematic).
 
 .. figure:: sine_typical.png
 
-   64-conversion sine at the typical corner (schematic, converter_sine,
-   signoff sim of 23 December): the stimulus with the judged samples, the
-   words with the fitted sine, and the error of each word.
+   64-conversion sine at the typical corner (converter_sine, signoff sim):
+   the stimulus with the judged samples, the words with the fitted sine,
+   and the error of each word.
 
 .. figure:: startup_fast.png
 
-   Start-up at the fast corner, drawn by bamvik/plots.py (schematic, startup,
-   signoff sim of 23 December): the supply current and p1 after the ramp,
-   and each stage's hold-end common mode with its 2 % band and the
-   final-state window; 0.879 us.
+   Start-up at the fast corner (startup, a sign-off run stopped before its
+   end, with the hold-end reads 0.5 ns before the phase falls; the plot
+   reads 1 ns before it, as the post now does): the supply current and p1
+   after the ramp, and each stage's hold-end common mode with its 2 % band
+   and the final-state window.
+
+.. figure:: comparator_offset_cold.png
+
+   Comparator threshold searches at the cold corner (comparator_offset,
+   signoff sim): the stage-2 and stage-8 outputs with each judged decision
+   of the stage-3 sub-ADC and flash f2 searches, and every chain's common
+   mode at its judged instants.
+
+.. figure:: ota1_gain_cold.png
+
+   Stage-1 OTA gain at the cold corner (ota1_gain, the stopped sign-off
+   run): the sampled input, the output and the summing-node error, with
+   the judged windows at the ends of the three holds.
+
+.. figure:: backend_settle_typical.png
+
+   Backend settling at the typical corner (backend_settle, the stopped
+   sign-off run): each judged stage's output and sampled input, with the
+   judged samples and reads of the last two input patterns.
 
 .. figure:: bootstrap_stress_cold.png
 
-   Bootstrapped switch at the cold corner, drawn by bamvik/plots.py (schematic, bootstrap_stress,
+   Bootstrapped switch at the cold corner (schematic, bootstrap_stress,
    sign-off run of 80adf17), inputs 0.3 V and 0.9 V: the boosted gate, the
    pull-down node and the gate-source voltage in the judged held phases
    against the supply plus 1 %.

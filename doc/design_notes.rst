@@ -351,6 +351,17 @@ the stage delivers. Separate current-limited tails for the two pairs read
 134 to 143 mV at a 0.50 V common mode on the comparator alone at cold, with
 decisions 2.5 to 6 times slower, and were not taken.
 
+The dummies hold their channel while the clock is low, so through the
+whole previous hold each comparator input carries their gate capacitance,
+about 15 fF a side a comparator. On mdac1_settle (stage-2 sub-ADC on the
+stage-1 output) the settling error rose to 0.279, 0.306, 0.482 and 0.199
+LSB at typical, slow, cold and fast against 0.23, 0.27, 0.358 and 0.15
+(sign-off run stopped early, 24 December, schematic; the stopped run is
+described in section 3.16), which leaves 0.018 LSB of margin at cold
+against the 0.5 LSB row. Behind stage 1's large capacitors the stage-2
+threshold moved only 7 mV without the dummies at typical, so a stage-2
+sub-ADC without them would give the margin back; it is not built.
+
 3. Benches
 ==========
 
@@ -582,6 +593,37 @@ common-mode change of section 2.14 the runs took 7.8 minutes at typical,
 samples, with thresholds within 1.1 mV of the old bench's at typical and
 cold. With it and the dummies of section 2.15 the cold run's common modes
 move at most 0.11 mV a slot through the searches against the post's 0.25 mV.
+
+3.16 Start-up read ahead of the next stage's decision
+----------------------------------------------------
+The start-up post read each stage's hold-end common mode 0.5 ns before its
+main phase falls. The next stage's comparators fire where its early phase
+falls, which leads the main phase by 0.72 ns at cold, so at cold and slow
+the read fell inside their decision. With the kickback dummies of section
+2.15 the transient there is fast and of both signs, and the reads of the
+odd stages alternated by 1 to 2.5 mV from period to period on the
+interpolated time points, so the post's final-state check failed at cold
+and slow in a sign-off run on 24 December, which was stopped. The post now
+reads 1 ns before the main phase falls, ahead of every stage's decision.
+On that run's waveforms the same reads then move at most 0.1 mV a period,
+and the start-up reads 0.553, 0.488, 0.619 and 0.520 us at typical, slow,
+cold and fast.
+
+3.17 Loop bench operating point with the kickback dummies
+---------------------------------------------------------
+In the sign-off run of 2449e41 (24 December) mdac1_loop's sampling deck
+failed its plate check at cold: source stepping failed, gmin stepping
+ended at the operating point with both bootstrapped switches off, and the
+plates sat 199 mV from their inputs. The circuit change of that revision
+was the comparators' kickback dummies (section 2.15), which load the stage
+outputs that the deck's stage-2 sub-ADC senses. The sampling deck now
+gives the solver a nodeset at the boosted gate (the input plus the supply)
+on each switch's gate and boost capacitor top; the plate check is
+unchanged and still fails a switch that is off. The bench then reads
+90.79/64.09, 91.57/67.90, 87.28/64.44 and 89.67/60.75 deg at typical,
+slow, cold and fast, with every plate within 1 uV of its input (signoff
+sim of cc1ee84, schematic). The whole sign-off check was not rerun after
+this change.
 
 4. Simulation time
 ==================

@@ -407,7 +407,8 @@ run, unless stated otherwise.
        is met after the kickback dummies of design notes 2.15 with the
        refresh capacitors of 2.14: 12.5, 9.8, 22.2 and 19.9 mV, and 17.4
        mV in one seeded sample at typical (before the capacitors) (signoff sim of 24 December); the
-       sign-off run's ten samples are in its report. 7 to 9.5 minutes a run
+       ten samples of a sign-off run of 9bd2ff5, stopped before its end,
+       read 16.5 to 29.0 mV. 7 to 9.5 minutes a run
        against 11 to 14 (design notes 3.15).
    * - D11
      - mdac1_loop's sampling deck failed its operating point at cold: the
@@ -422,6 +423,11 @@ run, unless stated otherwise.
        fast 89.85/62.08; plates within 0.7 uV; D = +1 at cold 95.26/67.02;
        crossing ss, 1.08 V, -40 C 86.88/64.30. Without the keeper the check
        stops the bench (plate 146.7 mV off). About 1 minute a corner.
+       With the comparators' kickback dummies the sampling operating point
+       fell to the switch-off solution at cold in the sign-off run of
+       2449e41 (plates 199 mV off, SIGNOFF FAIL); a nodeset at the boosted
+       gate mends it: 87.28/64.44 deg at cold, every corner met (design
+       notes 3.17, signoff sim of cc1ee84; the whole check not rerun).
    * - D12
      - With the booster fault the loop bench read 10 dB and exited with no
        figure, so the fault was not caught.
@@ -490,8 +496,10 @@ run, unless stated otherwise.
        sine and test-mode preambles; the comparator bench takes 7 to 9.5
        minutes a run against 11 to 14 (3.15); a longer maximum step and a
        doubled trtol were tried on the sine and not taken (4.12). The
-       budget of 200 bench core-minutes is still missed: signoff/pending
-       (ci_budget) and the sign-off run's minutes table.
+       budget of 200 bench core-minutes is still missed: the sign-off run
+       of 2449e41 used 342.0 core-minutes and 54.8 minutes against 400.9
+       and about 63 (signoff/pending, ci_budget). The sine reads 1.172,
+       1.756, 1.112 and 1.148 LSB at typical, slow, cold and fast there.
    * - D16
      - The specification asks for a plain folded cascode in stages 3 to 7;
        the backend redesign boosted its cascodes.

@@ -30,30 +30,31 @@ The table below gives each row of the specification with its present figure.
 Every figure names the run that made it and whether it comes from the
 schematic, an extracted layout or the model.
 
-The figures below come from the schematic. Each names its run: the benches
-were run one corner at a time by `signoff sim` on 23 December on this
-revision's circuits unless the row says otherwise, and this revision's
-sign-off run prints its own. The model and the drawn core are not built
-yet.
+The figures below come from the schematic. Unless a row says otherwise
+they come from the sign-off run of 2449e41 (`.ci/run` on a clean clone, 24
+December), which ended SIGNOFF FAIL because mdac1_loop's sampling operating
+point failed at cold; the next revision mends that bench, and its loop
+figures at every corner come from `signoff sim` runs of 24 December. The
+model and the drawn core are not built yet.
 
 | Row                              | Limit        | typical   | slow      | cold      | fast      | Source and run                          |
 |----------------------------------|--------------|-----------|-----------|-----------|-----------|-----------------------------------------|
-| Stage-1 OTA gain (ota_gain)      | >= 72 dB     | 82.6 dB   | 77.9 dB   | 80.2 dB   | 86.1 dB   | schematic, ota1_gain with the bias block, tap t3, clock generator, bootstrap switches and the stage-1 sub-ADC; slow and cold from the 16-period bench, typical and fast from the 24-period one (signoff sim) |
-| Stage-1 settling (settling)      | <= 0.5 LSB   | 0.23 LSB  | 0.27 LSB  | 0.35 LSB  | 0.15 LSB  | schematic, mdac1_settle with D = +1, 0, -1 and the over-range recovery judged (signoff sim; extracted: not drawn yet) |
-| Stage-1 loop margin              | >= 60 deg    | 91.0 deg  | 91.8 deg  | 87.2 deg  | 89.9 deg  | schematic, mdac1_loop with a keeper across the boost capacitor (signoff sim) |
-| Stage-1 local loops              | >= 45 deg    | 65.3 deg  | 68.5 deg  | 64.4 deg  | 62.1 deg  | schematic, mdac1_loop (CM in hold and sampling, boosters) (signoff sim) |
-| Stage-1 loop gain at 1 kHz (own row) | >= 58.94 dB | 66.97 dB | 62.94 dB | 66.29 dB | 70.54 dB | schematic, mdac1_loop, 72 dB times the bench's feedback factor of 2/9 (signoff sim) |
-| Stages 2 to 8 loop margin        | >= 60 deg    | 83.3 deg  | 81.8 deg  | 78.2 deg  | 83.4 deg  | schematic, backend_loop (signoff sim)   |
-| Stages 2 to 8 local loops        | >= 45 deg    | 66.7 deg  | 70.4 deg  | 65.6 deg  | 62.8 deg  | schematic, backend_loop (signoff sim)   |
-| Start-up                         | <= 5 us      | 0.749 us  | 0.391 us  | 1.010 us  | 0.879 us  | schematic, startup, 32 periods, judged against a final state the run shows (signoff sim) |
-| Comparator threshold error       | <= 50 mV     | 41.2 mV   | 45.1 mV   | 101.4 mV (missed) | 99.4 mV (missed) | schematic, comparator_offset behind the real previous stages; sign-off runs one nominal run at each corner and 10 seeded samples at typical; cold and fast of this revision, typical and slow before its sub-ADC and backend changes (signoff sim) |
-| Comparators at +-0.4 V (own row) | 0 errors     | 0         | 0         | 0         | 0         | schematic, comparator_offset, every stage input at +-0.4 V behind its real previous stage (signoff sim) |
-| Sine code error (64 conversions) | <= 3 LSB     | 1.83 LSB  | 2.09 LSB  | 1.73 LSB  | 1.60 LSB  | schematic, converter_sine (signoff sim); 23 to 26 minutes a corner |
-| Power                            | <= 6 mW      | 3.19 mW   | -         | -         | -         | schematic, converter_sine (signoff sim); the analog supply, the references and vcm, without the logic, which runs as RTL |
-| Bootstrap device voltage (own row) | supply + 1 % | 11.7 mV margin | 10.4 mV | 10.5 mV | 13.1 mV | schematic, bootstrap_stress, inputs 0.3 V past full scale, held phases (signoff sim) |
+| Stage-1 OTA gain (ota_gain)      | >= 72 dB     | 82.6 dB   | 77.9 dB   | 80.3 dB   | 86.1 dB   | schematic, ota1_gain with the bias block, tap t3, clock generator, bootstrap switches and the stage-1 sub-ADC, 10-period preamble |
+| Stage-1 settling (settling)      | <= 0.5 LSB   | 0.28 LSB  | 0.31 LSB  | 0.48 LSB  | 0.20 LSB  | schematic, mdac1_settle with D = +1, 0, -1 and the over-range recovery judged (extracted: not drawn yet); the kickback dummies' gate load leaves 0.02 LSB of margin at cold (design notes 2.15) |
+| Stage-1 loop margin              | >= 60 deg    | 90.8 deg  | 91.6 deg  | 87.3 deg  | 89.7 deg  | schematic, mdac1_loop with a keeper across the boost capacitor and its sampling operating point started from the boosted gate (signoff sim of cc1ee84) |
+| Stage-1 local loops              | >= 45 deg    | 64.1 deg  | 67.9 deg  | 64.4 deg  | 60.8 deg  | schematic, mdac1_loop (CM in hold and sampling, boosters) (signoff sim of cc1ee84) |
+| Stage-1 loop gain at 1 kHz (own row) | >= 58.94 dB | 66.96 dB | 62.94 dB | 66.29 dB | 70.52 dB | schematic, mdac1_loop, 72 dB times the bench's feedback factor of 2/9 (signoff sim of cc1ee84) |
+| Stages 2 to 8 loop margin        | >= 60 deg    | 84.1 deg  | 82.7 deg  | 79.4 deg  | 84.3 deg  | schematic, backend_loop   |
+| Stages 2 to 8 local loops        | >= 45 deg    | 65.7 deg  | 69.5 deg  | 65.6 deg  | 61.7 deg  | schematic, backend_loop   |
+| Start-up                         | <= 5 us      | 0.553 us  | 0.488 us  | 0.619 us  | 0.520 us  | schematic, startup, 22 periods, judged against a final state the run shows |
+| Comparator threshold error       | <= 50 mV     | 12.5 mV   | 9.8 mV    | 22.2 mV   | 19.9 mV   | schematic, comparator_offset behind the real previous stages; one nominal run at each corner, and 16.5 to 29.0 mV over the 10 seeded samples at typical (the stopped sign-off run of 9bd2ff5, same circuits and seeds) |
+| Comparators at +-0.4 V (own row) | 0 errors     | 0         | 0         | 0         | 0         | schematic, comparator_offset, every stage input at +-0.4 V behind its real previous stage, every sample |
+| Sine code error (64 conversions) | <= 3 LSB     | 1.17 LSB  | 1.76 LSB  | 1.11 LSB  | 1.15 LSB  | schematic, converter_sine; 25 to 29 minutes a corner in the sign-off run |
+| Power                            | <= 6 mW      | 3.20 mW   | -         | -         | -         | schematic, converter_sine; the analog supply, the references and vcm, without the logic, which runs as RTL |
+| Bootstrap device voltage (own row) | supply + 1 % | 11.7 mV margin | 10.4 mV | 10.5 mV | 13.1 mV | schematic, bootstrap_stress, inputs 0.3 V past full scale, held phases |
 | Bootstrap edge voltage (own row) | <= 1.6 V     | 33.8 mV margin | 72.8 mV | 41.3 mV | 7.1 mV | schematic, bootstrap_stress, gate-source, gate-drain and drain-source at every instant against the kit's safe operating area; gate-bulk and drain-bulk open (signoff/pending) |
-| Backend residue error (own row)  | <= 0.1 LSB   | 1.00 LSB (missed) | 1.49 LSB (missed) | 0.78 LSB (missed) | 1.06 LSB (missed) | schematic, backend_settle, stage 3 worst (signoff sim; signoff/pending) |
-| Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode, signoff sim of 23 December after the level fix (design notes 3.8): 256.000 LSB each way against 256 ideal, eight levels within 0.0001 LSB of the plan; the row compares with the model's step, which is not built |
+| Backend residue error (own row)  | <= 0.1 LSB   | 1.04 LSB (missed) | 1.51 LSB (missed) | 0.88 LSB (missed) | 1.09 LSB (missed) | schematic, backend_settle, stage 3 worst (signoff/pending) |
+| Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode: 256 LSB each way against 256 ideal; the row compares with the model's step, which is not built |
 | Model gain agreement, DNL, INL   |              | not built |           |           |           | needs the model                         |
 | Logic bench failures             | 0            | 0         |           |           |           | RTL in Icarus, logic_bench              |
 | Logic unknown outputs after reset| 0            | 0         |           |           |           | RTL in Icarus, logic_reset              |
@@ -63,16 +64,18 @@ The sine bench records the stage codes and its post-processor runs the
 logic's RTL on them in Icarus. The test-mode bench runs the RTL with its
 scan tester in Icarus first, plays the force bits into the converter, and
 replays the recorded codes through the RTL after.
-Figure 1 shows the typical-corner sine run of 23 December on this
-revision: the stimulus with the judged samples, the words with the fitted
-sine, and the error.
+Figure 1 shows the typical-corner sine (signoff sim of 24 December on the
+circuits of the sign-off run): the stimulus with the judged samples, the
+words with the fitted sine, and the error. Figure 2 shows the same sine at
+the cold corner. Figure 3 shows the comparator threshold searches at the
+cold corner (signoff sim of 24 December), each decision at its judged
+instant, with the delivered common modes.
 
 ![64-conversion sine at the typical corner](doc/sine_typical.png)
 
-Figure 2 shows the same sine at the cold corner, where the comparators now sense while the previous stage still holds (design notes 2.11).
-
 ![64-conversion sine at the cold corner](doc/sine_cold.png)
 
+![Comparator threshold searches at the cold corner](doc/comparator_offset_cold.png)
 
 ## 3 Use
 
