@@ -622,8 +622,12 @@ on each switch's gate and boost capacitor top; the plate check is
 unchanged and still fails a switch that is off. The bench then reads
 90.79/64.09, 91.57/67.90, 87.28/64.44 and 89.67/60.75 deg at typical,
 slow, cold and fast, with every plate within 1 uV of its input (signoff
-sim of cc1ee84, schematic). The whole sign-off check was not rerun after
-this change.
+sim of cc1ee84, schematic). With the booster fault's patch the row
+stage1_loop_gain reads 9.89 to 10.62 dB at the four corners (the faulted
+copy of `signoff run --only faults` on a clean clone of cc1ee84). The
+whole sign-off check was not rerun after this change: that fault check
+also reruns the whole specification on the clean copy, and it had not
+finished when this note was written.
 
 4. Simulation time
 ==================
