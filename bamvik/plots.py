@@ -15,6 +15,14 @@ from bamvik import results  # noqa: E402
 from bamvik.post.converter_sine import CONVERSIONS, CYCLES, LSB, read_codes, sampled_input  # noqa: E402
 
 
+def bench_run(folder, table, columns, *names):
+    """A run folder's waveform table and the figures that its deck printed."""
+    folder = Path(folder)
+    found = results.figures(folder / "run.log")
+    time, data = results.wrdata(folder / table, columns)
+    return time, data, results.need(found, *names)
+
+
 def sine(folder, output, label):
     folder = Path(folder)
     codes, _, _ = read_codes(folder)
@@ -89,10 +97,8 @@ def test_mode(folder, output, label):
 def startup(folder, output, label):
     from bamvik.post import startup as post
 
-    folder = Path(folder)
-    found = results.figures(folder / "run.log")
-    ramp_end, period, supply = results.need(found, "ramp_end_s", "read_period_s", "supply_v")
-    time, data = results.wrdata(folder / "startup.txt", 18)
+    time, data, (ramp_end, period, supply) = bench_run(folder, "startup.txt", 18, "ramp_end_s",
+                                                       "read_period_s", "supply_v")
     ends = measure.crossings(time, data[:, 1], supply / 2, rising=False)
     ends = ends[ends > ramp_end + period]
 
@@ -198,11 +204,10 @@ def ota1_gain(folder, output, label):
 def backend_settle(folder, output, label):
     from bamvik.post import backend_settle as post
 
-    folder = Path(folder)
-    found = results.figures(folder / "run.log")
-    period, change, supply = results.need(found, "read_period_s", "input_change_s", "supply_v")
-    pattern = int(results.need(found, "pattern_periods")[0])
-    time, data = results.wrdata(folder / "settle.txt", post.SHARED + post.PER_STAGE * len(post.STAGES))
+    time, data, (period, change, supply, pattern) = bench_run(
+        folder, "settle.txt", post.SHARED + post.PER_STAGE * len(post.STAGES),
+        "read_period_s", "input_change_s", "supply_v", "pattern_periods")
+    pattern = int(pattern)
     p1e, p2e = data[:, 0], data[:, 1]
 
     figure, axes = plt.subplots(len(post.STAGES), 1, figsize=(6.4, 7.2), sharex=True)
@@ -231,14 +236,8 @@ def backend_settle(folder, output, label):
 def comparator_offset(folder, output, label):
     from bamvik.post import comparator_offset as post
 
-    folder = Path(folder)
-    found = results.figures(folder / "run.log")
-    (tclock, period, steps, stage1_start, flash_start, subadc_start, large_start,
-     supply) = results.need(found, "tclock_s", "read_period_s", "search_steps", "stage1_start_slot",
-                            "flash_start_slot", "subadc_start_slot", "large_start_slot", "supply_v")
-    starts = {"stage1": int(stage1_start), "subadc": int(subadc_start), "flash": int(flash_start)}
-    time, data = results.wrdata(folder / "thresholds.txt", len(post.VECTORS))
-    run = post.Run(time, data, tclock, period, supply)
+    run, starts, steps, _ = post.read_run(Path(folder))
+    time = run.time
     shown = [name for name in ("s3_hi", "s3_lo", "flash_f2")]
     chosen = [comparator for comparator in post.COMPARATORS if comparator.name in shown]
 
@@ -248,7 +247,7 @@ def comparator_offset(folder, output, label):
         positive, negative = chain.inputs
         residue = run.wave[positive] - run.wave[negative]
         axis.plot(time * 1e6, residue * 1e3, linewidth=0.5, color="grey", label=f"{chain.stage}")
-        for slot in post.search_slots(comparator, starts, int(steps)):
+        for slot in post.search_slots(comparator, starts, steps):
             when = run.decision_time(chain, slot)
             above, _ = run.decided(comparator, when)
             axis.plot(when * 1e6, run.residue(chain, when) * 1e3, "^" if above else "v",
@@ -261,7 +260,7 @@ def comparator_offset(folder, output, label):
     for chain in post.CHAINS:
         positive, negative = chain.inputs
         common = (run.wave[positive] + run.wave[negative]) / 2
-        slots = post.chain_slots(chain, starts, int(steps))
+        slots = post.chain_slots(chain, starts, steps)
         instants = np.array([run.decision_time(chain, slot) for slot in slots])
         line, = axes[-1].plot(time * 1e6, common, linewidth=0.4, label=chain.stage)
         axes[-1].plot(instants * 1e6, np.interp(instants, time, common), ".", markersize=3,

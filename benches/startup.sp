@@ -9,10 +9,10 @@ Bamvik start-up from a supply ramp
 
 * Every bench source ramps with the supply, and the clock starts at the end
 * of the ramp, as in the converter benches. The post fails unless the last
-* periods show a final state. Its checks pass from 20 periods on at every
-* corner (the stage-2 common mode at the cold corner is the slowest), and 22
-* leave two in hand. KLU at a 1e-3 tolerance halves the run time of the
-* whole converter.
+* periods show a final state. Before the comparators' kickback dummies its
+* checks passed from 20 periods on at every corner (runs cut short), and 22
+* periods passed at every corner with them. KLU at a 1e-3 tolerance halves
+* the run time of the whole converter.
 * A 10 Gohm shunt on every node lets the solver through the first clock edges
 * after the ramp, where nets of unpowered kit cells left the matrix singular
 * at the slow and cold corners; it draws at most 0.1 nA.

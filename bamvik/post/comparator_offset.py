@@ -236,8 +236,8 @@ def judge_common_mode(run, chain, slots):
     return modes[-1], moving
 
 
-def main():
-    folder = results.run_folder()
+def read_run(folder):
+    """The run's waveforms, search starts, decisions a search and large-input slot."""
     found = results.figures(folder / "run.log")
     (tclock, period, steps, stage1_start, flash_start, subadc_start, large_start,
      supply) = results.need(found, "tclock_s", "read_period_s", "search_steps", "stage1_start_slot",
@@ -251,7 +251,13 @@ def main():
     if starts["stage1"] + 2 * steps > starts["subadc"]:
         raise measure.MeasureError("the stage-1 search overlaps the stage-2 sub-ADC search on its input")
     time, data = results.wrdata(folder / "thresholds.txt", len(VECTORS))
-    run = Run(time, data, tclock, period, supply)
+    return Run(time, data, tclock, period, supply), starts, steps, int(large_start)
+
+
+def main():
+    folder = results.run_folder()
+    run, starts, steps, large_start = read_run(folder)
+    time, tclock, period = run.time, run.tclock, run.period
 
     # reference from the judged window
     window = time >= tclock + starts["flash"] * period
