@@ -31,9 +31,9 @@ Bamvik comparator thresholds behind the real previous stages
 .param period=65.1n
 .param ramp=50n
 .param tclock=300n
-.param preamble=14
-.param steps=6
-.param first_step=64m
+.param preamble=12
+.param steps=5
+.param first_step=32m
 .param stage1_start=2
 .param subadc_start={preamble}
 .param flash_start={preamble - steps}
@@ -227,9 +227,9 @@ Vminus_even     minus_even     0 PULSE(0 1 {plus_even_on + period} {edge} {edge}
 * ---------------------------------------------------------------------------
 * searches
 * ---------------------------------------------------------------------------
-* Each threshold is found by a successive-approximation search. Six
-* decisions, with steps of 64 mV halving each time, leave the threshold in
-* a 4 mV gap within +-124 mV of its ideal level, so it is read to +-2 mV,
+* Each threshold is found by a successive-approximation search. Five
+* decisions, with steps of 32 mV halving each time, leave the threshold in
+* a 4 mV gap within +-60 mV of its ideal level, so it is read to +-2 mV,
 * the disagreement that the post already allows between two decisions of
 * one search. The post reads the real residue at every decision, so the
 * gain and settling of the previous stage do not enter the threshold.

@@ -362,6 +362,28 @@ against the 0.5 LSB row. Behind stage 1's large capacitors the stage-2
 threshold moved only 7 mV without the dummies at typical, so a stage-2
 sub-ADC without them would give the margin back; it is not built.
 
+2.16 Bootstrapped switch turn-off edge at the fast crossing
+----------------------------------------------------------
+At ff, 1.32 V, -40 C with worst-case passives (one of the corner
+crossings, section 4 of the design review table) bootstrap_stress read
+1.623 V drain-source on XMo1 at the turn-off edge, 23 mV over the kit's
+1.6 V, with 7.1 mV left at the fast sign-off corner. As the clock falls,
+XMo2 pulls mid to ground faster than XMo1 can discharge the boosted gate,
+so the gate is still near the input plus the supply when XMo1's source is
+already low. XMo2 is now 1 um wide against 2 um, so mid falls with the
+gate. The edge margins are 124.5, 156.2, 112.3 and 18.7 mV at typical,
+slow, cold and fast, and 14.9 mV at that crossing, where XMpd's
+gate-source now sets it, as it does at fast (signoff sim of 24 December,
+schematic). The held-phase margins are unchanged. The slower turn-off
+falls after the sampling instant, which the early phase sets, and
+mdac1_settle reads 0.4798 LSB at cold against 0.482 before.
+At ff, 1.08 V, 85 C the change left mdac1_loop's hold deck without an
+operating point (gmin and source stepping both failed). That deck now
+gives the solver a nodeset at the switch's off state, a grounded gate and
+a boost capacitor charged to the supply, and reads 90.36/67.64 deg there,
+with the sign-off corners unchanged (87.28 to 91.57 deg, 60.75 to 67.90
+deg local).
+
 3. Benches
 ==========
 
@@ -628,6 +650,26 @@ copy of `signoff run --only faults` on a clean clone of cc1ee84). The
 whole sign-off check was not rerun after this change: that fault check
 also reruns the whole specification on the clean copy, and it had not
 finished when this note was written.
+
+3.18 Shorter comparator searches
+--------------------------------
+A comparator_offset run took 7 to 9.5 minutes, 14 runs a sign-off check.
+The searches now read five decisions from a 32 mV first step against six
+from 64 mV, which leaves the same 4 mV gap and a range of +-60 mV, above
+the 50 mV row, so a threshold within the row is always read inside the
+range. The stage-1 search, the sub-ADC searches and the +-Vref slots end
+at slot 24 against 28. The post judges each chain's common-mode slope over
+at least ten slots against twelve. Starting the stage-1 search at the
+first clock period as well (slot 22 in all) failed at cold, where the
+stage-8 chain's common mode still moved 0.61 mV a slot through the flash
+search. With the stage-1 search from slot 2 the runs read 12.46, 22.17 and
+19.92 mV at typical, cold and fast against 12.46, 22.17 and 19.91 mV
+before, with the cold chain moving at most 0.17 mV a slot, and took 5.9 to
+6.7 minutes (signoff sim of 24 December, schematic, no mismatch). At the
+crossing ff, 1.32 V, -40 C with worst-case passives the stage-2 chain
+moved 0.272 mV a slot and the post stopped. Searches two slots later
+stopped there too (0.259 mV), so the shorter schedule is kept and the
+crossing stays open.
 
 4. Simulation time
 ==================

@@ -334,9 +334,9 @@ unless stated otherwise.
 
 Each block's shortest bench ran once at four crossings of the
 specification's ranges that the sign-off corners leave out (make
-corner-crossings, sweeps/crossings.toml, signoff sim of 23 December,
-schematic). The results are listed below; ota1_gain and startup were not
-run there yet.
+corner-crossings, sweeps/crossings.toml, signoff sim of 24 December,
+schematic, with the switch of design notes 2.16 and the comparator bench
+of design notes 3.18). The table lists each bench's judged figures.
 
 .. list-table::
    :header-rows: 1
@@ -347,27 +347,47 @@ run there yet.
      - ff, 1.08 V, 85 C, typical passives
      - ss, 1.08 V, 85 C, bcs
      - ff, 1.32 V, -40 C, wcs
-   * - bootstrap_stress margin (>= 0 mV)
-     - 10.5 mV
-     - 10.6 mV
+   * - bootstrap_stress held margin (>= 0 mV)
      - 10.4 mV
-     - 13.1 mV
-   * - comparator_offset, one run (<= 50 mV)
-     - 13.7 mV
-     - 22.2 mV
-     - 12.7 mV
-     - 26.7 mV
-   * - backend_loop (>= 60 deg, local >= 45 deg)
-     - 77.4 / 64.5 deg
-     - 83.1 / 69.7 deg
-     - 79.7 / 68.3 deg
-     - 89.2 / 65.8 deg
+     - 10.5 mV
+     - 10.4 mV
+     - 13.0 mV
+   * - bootstrap_stress edge margin (>= 0 mV)
+     - 129.0 mV
+     - 233.7 mV
+     - 186.9 mV
+     - 14.9 mV; -22.6 mV before the switch change of design notes 2.16
+   * - ota1_gain (>= 72 dB)
+     - 81.41 dB
+     - 78.51 dB
+     - 76.53 dB
+     - 85.75 dB
    * - mdac1_loop (>= 60 deg, local >= 45 deg)
-     - operating point failed before the keeper of case D11; 86.88 / 64.30
-       deg with it
-     - 90.6 / 68.9 deg
-     - 89.9 / 68.0 deg
-     - 91.7 / 63.7 deg
+     - 86.96 / 64.30 deg
+     - 90.36 / 67.64 deg; the hold deck's operating point failed before
+       its nodeset of design notes 2.16
+     - 89.77 / 67.37 deg
+     - 91.48 / 62.57 deg
+   * - backend_loop (>= 60 deg, local >= 45 deg)
+     - 79.23 / 64.55 deg
+     - 84.28 / 68.75 deg
+     - 81.85 / 67.09 deg
+     - 84.81 / 64.97 deg
+   * - comparator_offset, one run (<= 50 mV, no wrong large-input
+       decision)
+     - 22.18 mV, 0 wrong
+     - 17.37 mV, 0 wrong
+     - 10.39 mV, 0 wrong
+     - no figure: the post stopped because the stage-2 chain's common mode
+       moved 0.272 mV a slot through the searches against its 0.25 mV
+       bound (stage 1 0.222 mV); the searched thresholds lay within about
+       17 mV of their ideal levels. A run with the searches two slots
+       later stopped at 0.259 mV. Open (signoff/pending).
+   * - startup (settle time, final step)
+     - 0.586 us, 0.078 mV
+     - 0.521 us, 0.011 mV
+     - 0.456 us, 0.009 mV
+     - 0.520 us, 0.022 mV
 
 5. Findings of the second review of the landed converter
 ========================================================

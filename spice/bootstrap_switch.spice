@@ -24,7 +24,7 @@ XMb bot ckb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.36p as=0.36p pd=4.4u ps=4.4u
 * gate sits at vin + vdd. XMk ties mid to vdd while the switch is on;
 * left floating, mid sank to 0.5 V cold and XMo1 saw 1.5 V drain-source.
 XMo1 gate vdd mid vss sg13_lv_nmos w=2u l=0.13u ad=0.36p as=0.36p pd=4.4u ps=4.4u
-XMo2 mid ckb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.36p as=0.36p pd=4.4u ps=4.4u
+XMo2 mid ckb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.18p as=0.18p pd=2.4u ps=2.4u ; slow enough that mid follows the gate down at turn-off
 XMk  mid ckb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.09p as=0.09p pd=1.36u ps=1.36u
 
 * boost path while on

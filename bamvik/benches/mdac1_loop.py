@@ -67,10 +67,16 @@ def stage_deck(state, supply, decision=0):
     # source stepping failed and gmin stepping ended there (plates 199 mV
     # from their inputs), so the solver starts from the boosted gate. The
     # plate check still fails a switch that is not on.
+    # In the hold state the solver starts from the switch's off state, a
+    # grounded gate and a boost capacitor charged to the supply: at ff,
+    # 1.08 V, 85 C both stepping methods failed without it once XMo2 was
+    # narrowed (design notes 2.16).
     if state == "sampling":
-        boost = 0.6 + supply
-        text += (f".nodeset v(xbsp.gate)={boost:.3f} v(xbsp.top)={boost:.3f} "
-                 f"v(xbsn.gate)={boost:.3f} v(xbsn.top)={boost:.3f}\n")
+        gate = top = 0.6 + supply
+    else:
+        gate, top = 0.0, supply
+    text += (f".nodeset v(xbsp.gate)={gate:.3f} v(xbsp.top)={top:.3f} "
+             f"v(xbsn.gate)={gate:.3f} v(xbsn.top)={top:.3f}\n")
     probes = loops.probes("xdut", ota.lower(), "ota_stage1")
     if state == "hold":
         probes["diff"] = loops.differential("xdut", "op", "on")

@@ -27,7 +27,7 @@ OVERLAP_TOLERANCE = 0.002
 LARGE_LEVEL = 0.35
 # common-mode slope limit over every slot of a chain's searches, at least
 # CM_SLOTS of them
-CM_SLOTS = 12
+CM_SLOTS = 10
 CM_SLOPE = 0.25e-3
 
 
