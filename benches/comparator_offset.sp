@@ -18,7 +18,7 @@ Bamvik comparator thresholds behind the real previous stages
 * The stage-1 and stage-2 output common modes settle slowest, by half of
 * their error each period, and the sub-ADC searches start after the
 * preamble, as soon as the stage-1 search has left chain a's input. At the
-* cold corner the common modes then move under 0.05 mV a slot through the
+* cold corner the common modes then move under 0.2 mV a slot through the
 * searches. The flash search takes three slots a
 * step and the sub-ADC searches two, and they end together, so the flash
 * starts earlier, behind stage 8, which settles within a few periods. Two

@@ -376,7 +376,9 @@ slow, cold and fast, and 14.9 mV at that crossing, where XMpd's
 gate-source now sets it, as it does at fast (signoff sim of 24 December,
 schematic). The held-phase margins are unchanged. The slower turn-off
 falls after the sampling instant, which the early phase sets, and
-mdac1_settle reads 0.4798 LSB at cold against 0.482 before.
+mdac1_settle reads 0.4798 LSB at cold against 0.482 before. The change
+adds no device (1,572 MOSFETs in the converter); `make cost` was not rerun,
+so its iterations a period and minutes are not measured.
 At ff, 1.08 V, 85 C the change left mdac1_loop's hold deck without an
 operating point (gmin and source stepping both failed). That deck now
 gives the solver a nodeset at the switch's off state, a grounded gate and
@@ -669,7 +671,10 @@ before, with the cold chain moving at most 0.17 mV a slot, and took 5.9 to
 crossing ff, 1.32 V, -40 C with worst-case passives the stage-2 chain
 moved 0.272 mV a slot and the post stopped. Searches two slots later
 stopped there too (0.259 mV), so the shorter schedule is kept and the
-crossing stays open.
+crossing stays open. The slope bound stays at 0.25 mV a slot; the fit now
+takes ten slots against twelve, the length of a sub-ADC search. The
+bench's plot (doc/comparator_offset_cold.png) still shows the six-decision
+schedule and was not redrawn.
 
 4. Simulation time
 ==================

@@ -486,7 +486,9 @@ run, unless stated otherwise.
        operating area for its low-voltage devices (SG13G2 MOS model
        library, low-voltage parameter sets, VGS_MAX, VGD_MAX and VDS_MAX).
      - bootstrap_stress, row bootstrap_edge.
-     - Met with the present switch: margins 33.8, 72.8, 41.3 and 7.1 mV at
+     - Met with the switch of design notes 2.16: margins 124.5, 156.2, 112.3
+       and 18.7 mV (signoff sim of 612295b, schematic; 33.8, 72.8, 41.3 and
+       7.1 mV before it) at
        typical, slow, cold and fast (XMo1 drain-source, and at fast XMpd
        gate-source). Gate-bulk and drain-bulk reach 1.81 V cold and 1.99 V
        fast against the kit's 1.6 V: open (signoff/pending,

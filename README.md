@@ -52,7 +52,7 @@ model and the drawn core are not built yet.
 | Sine code error (64 conversions) | <= 3 LSB     | 1.17 LSB  | 1.76 LSB  | 1.11 LSB  | 1.15 LSB  | schematic, converter_sine; 25 to 29 minutes a corner in the sign-off run |
 | Power                            | <= 6 mW      | 3.20 mW   | -         | -         | -         | schematic, converter_sine; the analog supply, the references and vcm, without the logic, which runs as RTL |
 | Bootstrap device voltage (own row) | supply + 1 % | 11.7 mV margin | 10.4 mV | 10.5 mV | 13.1 mV | schematic, bootstrap_stress, inputs 0.3 V past full scale, held phases |
-| Bootstrap edge voltage (own row) | <= 1.6 V     | 33.8 mV margin | 72.8 mV | 41.3 mV | 7.1 mV | schematic, bootstrap_stress, gate-source, gate-drain and drain-source at every instant against the kit's safe operating area; gate-bulk and drain-bulk open (signoff/pending) |
+| Bootstrap edge voltage (own row) | <= 1.6 V     | 124.5 mV margin | 156.2 mV | 112.3 mV | 18.7 mV | schematic, bootstrap_stress, gate-source, gate-drain and drain-source at every instant against the kit's safe operating area; gate-bulk and drain-bulk open (signoff/pending) Figures from signoff sim of 612295b (24 December) after the switch change of design notes 2.16; not yet from a whole sign-off run. |
 | Backend residue error (own row)  | <= 0.1 LSB   | 1.04 LSB (missed) | 1.51 LSB (missed) | 0.88 LSB (missed) | 1.09 LSB (missed) | schematic, backend_settle, stage 3 worst (signoff/pending) |
 | Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode: 256 LSB each way against 256 ideal; the row compares with the model's step, which is not built |
 | Model gain agreement, DNL, INL   |              | not built |           |           |           | needs the model                         |
