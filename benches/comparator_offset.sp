@@ -70,10 +70,11 @@ Rrn    rn    rn1  5
 Lrn    rn1   vrefn 1n
 Crn    rn1   0    1p
 Vic    ic    0 PWL(0 0 {ramp} 0.6)
-* Time points every 0.25 ns through the ramp and the first clock period,
-* where latches and bias nodes resolving in the rising supply stop the
-* solver (design notes 4.9); the sources only place breakpoints.
-Vbrk   brk   0 PULSE(0 0.1 0 0.25n 0.25n 0.25n 1n {ramp/1n})
+* Time points every 0.25 ns through the first 120 ns and the first clock
+* period, where latches and bias nodes resolving in the rising supply stop
+* the solver (design notes 4.9); the sources only place breakpoints. With
+* breakpoints through the ramp alone, the cold run stopped 11 ns after it.
+Vbrk   brk   0 PULSE(0 0.1 0 0.25n 0.25n 0.25n 1n 120)
 Rbrk   brk   0 1k
 Vbrk2  brk2  0 PULSE(0 0.1 {tclock} 0.25n 0.25n 0.25n 1n {ceil(period/1n)})
 Rbrk2  brk2  0 1k

@@ -50,8 +50,16 @@ Vbrk   brk   0 PULSE(0 0.1 0 0.25n 0.25n 0.25n 1n 120)
 Rbrk   brk   0 1k
 Vck    ck    0 PULSE(0 {vdd} {ramp} 200p 200p {period/2-200p} {period})
 Rck    ck    clk  50
-Rip    cm1   vinp 50
-Rin    cm1   vinn 50
+* The input sits 0.2 mV above zero, so that every stage decides D = 0 and
+* stage 8 hands the flash about 51 mV. At exactly zero the matched flash
+* comparator at 0 V decided on the solver's noise, and its random decisions
+* moved the supply current by up to 2.8 uA a period at slow, more than the
+* post's bound for a current that has stopped.
+.param vdiff=0.2m
+Vip    ip    0 PWL(0 0 {ramp} {0.6 + vdiff/2})
+Rip    ip    vinp 50
+Vin    in    0 PWL(0 0 {ramp} {0.6 - vdiff/2})
+Rin    in    vinn 50
 
 Xadc vinp vinn vrefp vrefn vcm clk 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -61,12 +69,14 @@ Xadc vinp vinn vrefp vrefn vcm clk 0 0 0 0 0 0 0 0
 .csparam ramp={ramp}
 .csparam period={period}
 .csparam supply={vdd}
+.csparam vdiff={vdiff}
 .save i(Vsup) v(xadc.p1) v(xadc.o1p) v(xadc.o1n) v(xadc.o2p) v(xadc.o2n) v(xadc.o3p) v(xadc.o3n) v(xadc.o4p) v(xadc.o4n) v(xadc.o5p) v(xadc.o5n) v(xadc.o6p) v(xadc.o6n) v(xadc.o7p) v(xadc.o7n) v(xadc.o8p) v(xadc.o8n)
 .control
 tran 0.5n $&tstop
 echo "ramp_end_s = $&ramp"
 echo "read_period_s = $&period"
 echo "supply_v = $&supply"
+echo "input_diff_v = $&vdiff"
 wrdata startup.txt i(Vsup) v(xadc.p1) v(xadc.o1p) v(xadc.o1n) v(xadc.o2p) v(xadc.o2n) v(xadc.o3p) v(xadc.o3n) v(xadc.o4p) v(xadc.o4n) v(xadc.o5p) v(xadc.o5n) v(xadc.o6p) v(xadc.o6n) v(xadc.o7p) v(xadc.o7n) v(xadc.o8p) v(xadc.o8n)
 .endc
 .end

@@ -135,9 +135,10 @@ The figures below are drawn by bamvik/plots.py from bench run folders of
 .. figure:: comparator_offset_cold.png
 
    Comparator threshold searches at the cold corner (comparator_offset,
-   signoff sim): the stage-2 and stage-8 outputs with each judged decision
-   of the stage-3 sub-ADC and flash f2 searches, and every chain's common
-   mode at its judged instants.
+   signoff sim of 24 December, schematic, five decisions a search): the
+   stage-2 and stage-8 outputs with each judged decision of the stage-3
+   sub-ADC and flash f2 searches, the two +-Vref slots at the end, and
+   every chain's common mode.
 
 .. figure:: ota1_gain_cold.png
 

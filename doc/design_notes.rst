@@ -672,9 +672,35 @@ crossing ff, 1.32 V, -40 C with worst-case passives the stage-2 chain
 moved 0.272 mV a slot and the post stopped. Searches two slots later
 stopped there too (0.259 mV), so the shorter schedule is kept and the
 crossing stays open. The slope bound stays at 0.25 mV a slot; the fit now
-takes ten slots against twelve, the length of a sub-ADC search. The
-bench's plot (doc/comparator_offset_cold.png) still shows the six-decision
-schedule and was not redrawn.
+takes ten slots against twelve, the length of a sub-ADC search.
+
+The whole sign-off run of 612295b then stopped the cold run 11 ns after
+the supply ramp with 'timestep too small' at sup1: the bench placed its
+0.25 ns breakpoints through the ramp alone, since its clock starts at
+300 ns. They now cover the first 120 ns, as in the sine deck (section
+4.9), and the cold run reads 22.15 mV with no wrong decision at +-Vref in
+7.8 minutes on a loaded machine (signoff sim of 24 December, schematic).
+The bench's plot is redrawn from that run.
+
+3.19 Start-up bench at a small input
+-----------------------------------
+The whole sign-off run of 612295b stopped the start-up bench at slow: its
+supply current still moved 2.77 uA a period against the post's bound of
+2.25 uA (1e-3 of the final current). The inputs sat exactly at the common
+mode, so every stage held 0.00 mV and the middle flash comparator, matched
+and at its threshold, decided on the solver's noise. Its random decisions
+moved the period's mean current by 0.1 to 2.8 uA at every corner, at the
+edge of the bound. The deck now drives 0.2 mV differential, so every stage
+decides D = 0 and stage 8 hands the flash about 47 mV, and the post fails
+unless each stage holds 2^k times the input within 30 %. The mean current
+then repeats to 0.01 uA a period at typical, cold and fast by the end of
+the run, and at slow its last four changes are at most 1.78 uA; the
+start-up reads 0.553, 0.488, 0.619 and 0.520 us at typical, slow, cold and
+fast, as before (signoff sim of 24 December, schematic, one corner a run).
+A third of full scale (133 mV) was tried first and not taken: the residue
+errors double at each stage, so stage 7 held -89.8 mV at slow, 10 mV from
+a threshold, and no input keeps the late stages away from every threshold
+except a small one at D = 0.
 
 4. Simulation time
 ==================

@@ -239,7 +239,11 @@ unless stated otherwise.
        of case D16 the row is met at every corner: 0.749, 0.391, 1.010 and
        0.879 us at typical, slow, cold and fast (signoff sim of 23
        December). The sine post compares the holds before its first sample
-       with the same holds 64 periods on (design notes 3.13).
+       with the same holds 64 periods on (design notes 3.13). The sign-off
+       run of 612295b stopped the slow start-up on current noise from the
+       middle flash comparator at zero input; the deck now drives 0.2 mV
+       and checks each stage's held output (design notes 3.19): 0.553,
+       0.488, 0.619 and 0.520 us (signoff sim of 24 December, schematic).
    * - D3
      - The backend outputs sit 40 to 60 mV above vocm, and comparator_offset
        drove every comparator at exactly 0.55 V.

@@ -16,6 +16,10 @@ CURRENT_STEP = 1e-3
 # the kickback transient, which alternated by up to 2.5 mV from period to
 # period at cold and slow.
 READ_BEFORE = 1.0e-9
+# The deck's small input is doubled by each stage at D = 0, so stage k
+# holds 2^k times it; a held output off that by more than this share means
+# another input or a stage that decided otherwise.
+HELD_TOLERANCE = 0.3
 
 
 def settle_time(instants, values, step):
@@ -34,7 +38,7 @@ def settle_time(instants, values, step):
 def main():
     folder = results.run_folder()
     found = results.figures(folder / "run.log")
-    ramp_end, period, supply = results.need(found, "ramp_end_s", "read_period_s", "supply_v")
+    ramp_end, period, supply, input_diff = results.need(found, "ramp_end_s", "read_period_s", "supply_v", "input_diff_v")
     time, data = results.wrdata(folder / "startup.txt", 18)
     current, p1 = data[:, 0], data[:, 1]
     ends = measure.crossings(time, p1, supply / 2, rising=False)
@@ -60,6 +64,12 @@ def main():
         reads = reads[reads < time[-1]]
         common = np.interp(reads, time, (outp + outn) / 2)
         when, final, last_step = settle_time(reads, common, CM_STEP_V)
+        held = float(np.interp(reads[-1], time, outp - outn))
+        expected = input_diff * 2**stage
+        print(f"stage{stage}_held_mv = {held * 1e3:.2f}")
+        if abs(held - expected) > HELD_TOLERANCE * abs(expected):
+            raise measure.MeasureError(
+                f"stage {stage} holds {held * 1e3:.2f} mV against {expected * 1e3:.2f} mV: not the input meant")
         steps.append(last_step)
         print(f"stage{stage}_cm_v = {final:.4f}")
         print(f"stage{stage}_settle_us = {(when - ramp_end) * 1e6:.3f}")
