@@ -96,10 +96,9 @@ signoff sim of 24 December, schematic).
 ==============
 
 The main figures at the typical corner are listed below. Every figure
-comes from the schematic, in the sign-off run of 2449e41 (.ci/run on a
-clean clone, 24 December) except the loop margin, which comes from a
-signoff sim run of cc1ee84 after the loop bench's operating-point fix; the
-README carries the figures at every corner. The power figure counts the
+comes from the schematic, in the sign-off run of 5a8c25d (.ci/run on a
+clean clone, 24 December); the README carries the figures at every
+corner. The power figure counts the
 analog supply, the references and the input common-mode source; the logic
 runs as RTL in the converter benches, so its supply is not included.
 
@@ -112,7 +111,7 @@ Stage-1 OTA gain in the MDAC    82.6 dB      ota1_gain
 Stage-1 settling error at 30 ns 0.28 LSB     mdac1_settle
 Stage-1 loop margin             90.8 deg     mdac1_loop
 Start-up after the supply ramp  0.55 us      startup
-Comparator threshold error      12.5 mV      comparator_offset
+Comparator threshold error      16.4 mV      comparator_offset
 =============================== ============ ============================
 
 The figures below are drawn by bamvik/plots.py from bench run folders of
@@ -126,11 +125,10 @@ The figures below are drawn by bamvik/plots.py from bench run folders of
 
 .. figure:: startup_fast.png
 
-   Start-up at the fast corner (startup, a sign-off run stopped before its
-   end, with the hold-end reads 0.5 ns before the phase falls; the plot
-   reads 1 ns before it, as the post now does): the supply current and p1
-   after the ramp, and each stage's hold-end common mode with its 2 % band
-   and the final-state window.
+   Start-up at the fast corner (startup, sign-off run of 5a8c25d,
+   schematic, 0.2 mV input): the supply current and p1 after the ramp, and
+   each stage's hold-end common mode with its 2 % band and the final-state
+   window.
 
 .. figure:: comparator_offset_cold.png
 

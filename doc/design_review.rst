@@ -523,9 +523,11 @@ run, unless stated otherwise.
        minutes a run against 11 to 14 (3.15); a longer maximum step and a
        doubled trtol were tried on the sine and not taken (4.12). The
        budget of 200 bench core-minutes is still missed: the sign-off run
-       of 2449e41 used 342.0 core-minutes and 54.8 minutes against 400.9
-       and about 63 (signoff/pending, ci_budget). The sine reads 1.172,
-       1.756, 1.112 and 1.148 LSB at typical, slow, cold and fast there.
+       of 5a8c25d used 330.2 core-minutes and 52 minutes, against 342.0 and
+       54.8 for 2449e41 and 400.9 and about 63 before (signoff/pending,
+       ci_budget), after the shorter comparator searches of design notes
+       3.18. The sine reads 1.172, 1.756, 1.112 and 1.148 LSB at typical,
+       slow, cold and fast there.
    * - D16
      - The specification asks for a plain folded cascode in stages 3 to 7;
        the backend redesign boosted its cascodes.

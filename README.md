@@ -31,28 +31,27 @@ Every figure names the run that made it and whether it comes from the
 schematic, an extracted layout or the model.
 
 The figures below come from the schematic. Unless a row says otherwise
-they come from the sign-off run of 2449e41 (`.ci/run` on a clean clone, 24
-December), which ended SIGNOFF FAIL because mdac1_loop's sampling operating
-point failed at cold; the next revision mends that bench, and its loop
-figures at every corner come from `signoff sim` runs of 24 December. The
-model and the drawn core are not built yet.
+they come from the sign-off run of 5a8c25d (`.ci/run` on a clean clone
+with an empty HOME, 24 December, 8 cores), which ended SIGNOFF OPEN: every
+unmet row and unbuilt part is listed in signoff/pending. The model and the
+drawn core are not in the converter's sign-off yet.
 
 | Row                              | Limit        | typical   | slow      | cold      | fast      | Source and run                          |
 |----------------------------------|--------------|-----------|-----------|-----------|-----------|-----------------------------------------|
-| Stage-1 OTA gain (ota_gain)      | >= 72 dB     | 82.6 dB   | 77.9 dB   | 80.3 dB   | 86.1 dB   | schematic, ota1_gain with the bias block, tap t3, clock generator, bootstrap switches and the stage-1 sub-ADC, 10-period preamble |
-| Stage-1 settling (settling)      | <= 0.5 LSB   | 0.28 LSB  | 0.31 LSB  | 0.48 LSB  | 0.20 LSB  | schematic, mdac1_settle with D = +1, 0, -1 and the over-range recovery judged (extracted: not drawn yet); the kickback dummies' gate load leaves 0.02 LSB of margin at cold (design notes 2.15) |
-| Stage-1 loop margin              | >= 60 deg    | 90.8 deg  | 91.6 deg  | 87.3 deg  | 89.7 deg  | schematic, mdac1_loop with a keeper across the boost capacitor and its sampling operating point started from the boosted gate (signoff sim of cc1ee84) |
-| Stage-1 local loops              | >= 45 deg    | 64.1 deg  | 67.9 deg  | 64.4 deg  | 60.8 deg  | schematic, mdac1_loop (CM in hold and sampling, boosters) (signoff sim of cc1ee84) |
-| Stage-1 loop gain at 1 kHz (own row) | >= 58.94 dB | 66.96 dB | 62.94 dB | 66.29 dB | 70.52 dB | schematic, mdac1_loop, 72 dB times the bench's feedback factor of 2/9 (signoff sim of cc1ee84) |
+| Stage-1 OTA gain (ota_gain)      | >= 72 dB     | 82.6 dB   | 78.0 dB   | 80.3 dB   | 86.1 dB   | schematic, ota1_gain with the bias block, tap t3, clock generator, bootstrap switches and the stage-1 sub-ADC, 10-period preamble |
+| Stage-1 settling (settling)      | <= 0.5 LSB   | 0.28 LSB  | 0.30 LSB  | 0.48 LSB  | 0.20 LSB  | schematic, mdac1_settle with D = +1, 0, -1 and the over-range recovery judged (extracted: not drawn yet); the kickback dummies' gate load leaves 0.02 LSB of margin at cold (design notes 2.15) |
+| Stage-1 loop margin              | >= 60 deg    | 90.8 deg  | 91.6 deg  | 87.3 deg  | 89.7 deg  | schematic, mdac1_loop with a keeper across the boost capacitor and its sampling operating point started from the boosted gate |
+| Stage-1 local loops              | >= 45 deg    | 64.1 deg  | 67.9 deg  | 64.4 deg  | 60.8 deg  | schematic, mdac1_loop (CM in hold and sampling, boosters) |
+| Stage-1 loop gain at 1 kHz (own row) | >= 58.94 dB | 66.96 dB | 62.94 dB | 66.29 dB | 70.52 dB | schematic, mdac1_loop, 72 dB times the bench's feedback factor of 2/9 |
 | Stages 2 to 8 loop margin        | >= 60 deg    | 84.1 deg  | 82.7 deg  | 79.4 deg  | 84.3 deg  | schematic, backend_loop   |
 | Stages 2 to 8 local loops        | >= 45 deg    | 65.7 deg  | 69.5 deg  | 65.6 deg  | 61.7 deg  | schematic, backend_loop   |
-| Start-up                         | <= 5 us      | 0.553 us  | 0.488 us  | 0.619 us  | 0.520 us  | schematic, startup, 22 periods, judged against a final state the run shows |
-| Comparator threshold error       | <= 50 mV     | 12.5 mV   | 9.8 mV    | 22.2 mV   | 19.9 mV   | schematic, comparator_offset behind the real previous stages; one nominal run at each corner, and 16.5 to 29.0 mV over the 10 seeded samples at typical (the stopped sign-off run of 9bd2ff5, same circuits and seeds) |
+| Start-up                         | <= 5 us      | 0.553 us  | 0.488 us  | 0.619 us  | 0.520 us  | schematic, startup, 22 periods at a 0.2 mV input, judged against a final state the run shows |
+| Comparator threshold error       | <= 50 mV     | 16.4 mV   | 9.8 mV    | 22.2 mV   | 19.9 mV   | schematic, comparator_offset behind the real previous stages; one nominal run at each corner (printed, not judged by the row), and 16.5 to 29.0 mV over the 10 seeded samples at typical, which the row judges |
 | Comparators at +-0.4 V (own row) | 0 errors     | 0         | 0         | 0         | 0         | schematic, comparator_offset, every stage input at +-0.4 V behind its real previous stage, every sample |
-| Sine code error (64 conversions) | <= 3 LSB     | 1.17 LSB  | 1.76 LSB  | 1.11 LSB  | 1.15 LSB  | schematic, converter_sine; 25 to 29 minutes a corner in the sign-off run |
+| Sine code error (64 conversions) | <= 3 LSB     | 1.17 LSB  | 1.76 LSB  | 1.11 LSB  | 1.15 LSB  | schematic, converter_sine; 25 to 28 minutes a corner in the sign-off run |
 | Power                            | <= 6 mW      | 3.20 mW   | -         | -         | -         | schematic, converter_sine; the analog supply, the references and vcm, without the logic, which runs as RTL |
-| Bootstrap device voltage (own row) | supply + 1 % | 11.7 mV margin | 10.4 mV | 10.5 mV | 13.1 mV | schematic, bootstrap_stress, inputs 0.3 V past full scale, held phases |
-| Bootstrap edge voltage (own row) | <= 1.6 V     | 124.5 mV margin | 156.2 mV | 112.3 mV | 18.7 mV | schematic, bootstrap_stress, gate-source, gate-drain and drain-source at every instant against the kit's safe operating area; gate-bulk and drain-bulk open (signoff/pending) Figures from signoff sim of 612295b (24 December) after the switch change of design notes 2.16; not yet from a whole sign-off run. |
+| Bootstrap device voltage (own row) | supply + 1 % | 11.7 mV margin | 10.4 mV | 10.4 mV | 13.0 mV | schematic, bootstrap_stress, inputs 0.3 V past full scale, held phases |
+| Bootstrap edge voltage (own row) | <= 1.6 V     | 124.5 mV margin | 156.2 mV | 112.3 mV | 18.7 mV | schematic, bootstrap_stress, gate-source, gate-drain and drain-source at every instant against the kit's safe operating area; gate-bulk and drain-bulk open (signoff/pending) |
 | Backend residue error (own row)  | <= 0.1 LSB   | 1.04 LSB (missed) | 1.51 LSB (missed) | 0.88 LSB (missed) | 1.09 LSB (missed) | schematic, backend_settle, stage 3 worst (signoff/pending) |
 | Test-mode DAC step               | <= 1 LSB     | -         | open      | -         | -         | schematic, test_mode: 256 LSB each way against 256 ideal; the row compares with the model's step, which is not built |
 | Model gain agreement, DNL, INL   |              | not built |           |           |           | needs the model                         |
