@@ -384,7 +384,10 @@ operating point (gmin and source stepping both failed). That deck now
 gives the solver a nodeset at the switch's off state, a grounded gate and
 a boost capacitor charged to the supply, and reads 90.36/67.64 deg there,
 with the sign-off corners unchanged (87.28 to 91.57 deg, 60.75 to 67.90
-deg local).
+deg local). The bench now fails unless both switch gates in the hold deck
+sit below 0.1 V at the operating point, as the sampling deck checks its
+plates; the gates read under 0.1 mV at typical, cold and that crossing
+(signoff sim of 24 December, schematic).
 
 3. Benches
 ==========

@@ -43,3 +43,15 @@ def test_rows_need_one_differential_and_a_local_loop():
     figures, unread = mdac1_loop.loop_figures(curves)
     with pytest.raises(MeasureError):
         mdac1_loop.row_figures(list(curves), figures, unread)
+
+
+def test_hold_deck_with_both_switches_off():
+    log = "v(xbsp.gate) = 1.7e-05\nv(xbsn.gate) = 1.6e-05\n"
+    mdac1_loop.check_off(log)
+
+
+def test_hold_deck_with_a_switch_on_fails():
+    # a boosted gate, as the sampling deck's operating point gives
+    log = "v(xbsp.gate) = 1.80\nv(xbsn.gate) = 1.6e-05\n"
+    with pytest.raises(MeasureError, match="xbsp.gate .* not off"):
+        mdac1_loop.check_off(log)

@@ -34,6 +34,12 @@ SAMPLED = {"csp": "inp", "cfp": "inp", "csn": "inn", "cfn": "inn"}
 # -40 C and left the plate 147 mV from its input.
 SAMPLED_TOLERANCE = 2e-3
 
+# In hold each switch's gate is pulled to ground. A gate above this level
+# means the solver found the switch on, and the loop would be read with the
+# input source across its capacitors.
+GATES = ("xbsp.gate", "xbsn.gate")
+OFF_GATE_V = 0.1
+
 # Loop gains are read at 1 kHz, the sweep's first point, where every curve is
 # flat (the differential loop moves 0.05 dB up to 2 kHz at -40 C). There the
 # keepers set the differential feedback factor, not the capacitors: 25 Mohm
@@ -95,6 +101,17 @@ def check_sampled(log):
             f"point (at most {1e3 * SAMPLED_TOLERANCE:.0f} mV), so its switch is not on")
 
 
+def check_off(log):
+    """Fail unless both switches in the hold deck sit off at the operating point."""
+    volts = loops.operating_point(log, GATES)
+    worst = max(GATES, key=lambda gate: volts[gate])
+    print(f"hold_gate_mv = {1e3 * volts[worst]:.3f}")
+    if volts[worst] > OFF_GATE_V:
+        raise measure.MeasureError(
+            f"hold deck: {worst} sits at {volts[worst]:.3f} V at the operating point "
+            f"(at most {OFF_GATE_V:.1f} V), so its switch is not off")
+
+
 def loop_figures(curves):
     """Each loop's gain at GAIN_HZ and, where its gain falls through one, its margin.
 
@@ -142,11 +159,13 @@ def main():
     for state in ("hold", "sampling"):
         text, probes = stage_deck(state, supply, decision)
         named = {f"{state}_{key}": value for key, value in probes.items()}
-        report = list(SAMPLED) + sorted(set(SAMPLED.values())) if state == "sampling" else []
+        report = list(SAMPLED) + sorted(set(SAMPLED.values())) if state == "sampling" else list(GATES)
         log = spicerun.run(f"stage1_{state}", text + loops.control(named, report=report),
                            includes=("spice/subadc.spice",))
         if state == "sampling":
             check_sampled(log)
+        else:
+            check_off(log)
 
         found, missed = loop_figures(loops.gains(folder, named))
         for key, value in found.items():
