@@ -10,6 +10,7 @@ PYTHON   := python3
 all: logic
 
 include mk/logic.mk
+include mk/layout.mk
 
 # ---------------------------------------------------------------------------
 # the two commands of a fresh clone
