@@ -23,8 +23,9 @@ test: logic pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	$(SIGNOFF) run signoff/mdac1_core.toml || status=1; \
 	echo "--- bench minutes ---"; \
 	$(PYTHON) -m bamvik.bench_minutes build/signoff/bamvik || status=1; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status

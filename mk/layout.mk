@@ -9,7 +9,7 @@ PYTHON_EXE   ?= python3
 CORE_SPICE   := spice/mdac1_core.spice spice/ota_stage1.spice \
                 spice/booster_n.spice spice/booster_p.spice
 
-.PHONY: layout
+.PHONY: layout layout-plot
 
 layout: $(LAYOUT_BUILD)/mdac1_core.gds $(LAYOUT_BUILD)/mdac1_core.spice
 
@@ -26,3 +26,7 @@ $(LAYOUT_BUILD)/mdac1_core.gds: layout/mdac1_core.tcl layout/add_extblock.py
 $(LAYOUT_BUILD)/mdac1_core.spice: $(CORE_SPICE)
 	@mkdir -p $(@D)
 	cat $^ | grep -v -i '^X[^ ]* .* cparasitic ' > $@
+
+# Picture for the datasheet, committed by hand after a layout change
+layout-plot: $(LAYOUT_BUILD)/mdac1_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/mdac1_core_layout.png
