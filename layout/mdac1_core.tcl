@@ -69,7 +69,7 @@ proc mos {name type w l nf drain gate source xleft top} {
     box [snap [expr {$cx - $hw}]] [snap [expr {$cy - $hh}]] \
         [snap [expr {$cx - $hw}]] [snap [expr {$cy - $hh}]]
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf \
-        guard 1 topc 1 botc 1 conn_gates 1 viagate 0 viasrc 50 viadrn 50
+        guard 1 topc 1 botc 1 conn_gates 1 viagate 0 viasrc 20 viadrn 20
 
     for {set i 0} {$i <= $nf} {incr i} {
         set net [expr {$i % 2 ? $source : $drain}]
@@ -211,16 +211,25 @@ proc place_row {items top} {
 # ---------------------------------------------------------------------------
 set track_pitch 0.8
 set tracks {}
+set shields {}
 set metal4_used {}
 
-# The two halves of a differential pair take the first and the last track of
-# a block, to keep them from coupling.
+# Where a summing node runs, the two halves of each differential pair take
+# the first and the last track of a block, to keep them from coupling to the
+# other side. Elsewhere both halves of a pair sit side by side at the top, so
+# that their straps have the same length.
 proc order_tracks {nets} {
     set first {}
     set last {}
-    foreach {plus minus} {sump sumn voutp voutn csp csn cfp cfn} {
-        if {[lsearch -exact $nets $plus] >= 0} { lappend first $plus }
-        if {[lsearch -exact $nets $minus] >= 0} { set last [linsert $last 0 $minus] }
+    if {"sump" in $nets || "sumn" in $nets} {
+        foreach {plus minus} {sump sumn voutp voutn csp csn cfp cfn} {
+            if {$plus in $nets} { lappend first $plus }
+            if {$minus in $nets} { set last [linsert $last 0 $minus] }
+        }
+    } else {
+        foreach net {voutp voutn cfp cfn csp csn} {
+            if {$net in $nets} { lappend first $net }
+        }
     }
     set middle [lmap n $nets {expr {$n in $first || $n in $last ? [continue] : $n}}]
     set order [concat $first $middle $last]
@@ -236,7 +245,7 @@ proc order_tracks {nets} {
 # Draws the straps of one channel and records its tracks {net y xmin xmax}.
 # Straps from above land on the upper tracks, straps from below on the lower.
 proc channel {from_above from_below top} {
-    global track_pitch tracks metal4_used
+    global track_pitch tracks metal4_used shields
     set y [expr {$top - 1.2}]
     foreach group [list $from_above $from_below] {
         set nets [order_tracks [lsort -unique [lmap s $group {lindex $s 0}]]]
@@ -246,6 +255,8 @@ proc channel {from_above from_below top} {
                 set guarded [string range $net 7 end]
                 set xs [lmap s $group {expr {[lindex $s 0] eq $guarded ? [lindex $s 1] : [continue]}}]
                 lappend tracks [list vss [snap $y] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+                set side [expr {[lindex $nets [expr {[lsearch -exact $nets $net] - 1}]] eq $guarded ? 1 : -1}]
+                lappend shields [list [snap $y] $guarded [snap [expr {$y + $side * $track_pitch}]]]
                 set y [expr {$y - $track_pitch}]
                 continue
             }
@@ -283,19 +294,18 @@ proc channel_height {above_nets below_nets} {
 # array centre and one unit in each column. The p side takes the outer rows
 # and the n side the inner ones, so that each TopMetal1 strip of sump and sumn
 # faces only plates of its own net.
-proc capacitor_array {top} {
+proc capacitor_array {top x0} {
     set unit 9.07
     set h 5.135
     set gx 4.4
     set gy 6.4
     set px [expr {2 * $h + $gx}]
     set py [expr {2 * $h + $gy}]
-    set x0 3.0
     set ytop [expr {$top - 3.0}]
     set pattern {{A B B A} {C D D C} {D C C D} {B A A B}}
     array set top_net    {A sumn B sumn C sump D sump}
     array set bottom_net {A csp  B cfp  C csn  D cfn}
-    array set offset     {csp 0.55 cfp 1.40 csn 2.25 cfn 3.10}
+    array set offset     {cfp 0.55 csp 1.40 cfn 2.25 csn 3.10}
     array set gap_net    {1 sumn 3 sump 5 sumn}
     array set count      {A 0 B 0 C 0 D 0}
     array set name       {A XCSP B XCFP C XCSN D XCFN}
@@ -304,8 +314,8 @@ proc capacitor_array {top} {
     for {set j 0} {$j < 6} {incr j} { set cy($j) [expr {$ytop - $h - (5 - $j) * $py}] }
     set gap_sump [expr {$cx(1) + $h}]
     set gap_sumn [expr {$cx(3) + $h}]
-    set xs [expr {$gap_sump + $gx / 2.0}]
-    set xn [expr {$gap_sumn + $gx / 2.0}]
+    set xs [expr {$gap_sump + 1.7}]
+    set xn [expr {$gap_sumn + 3.75}]
 
     # units
     for {set j 0} {$j < 6} {incr j} {
@@ -463,25 +473,45 @@ foreach unit {1 2 2 1 1 2 2 1} k {a a b b c c d d} {
     }
 }
 
+# The input pair sits right under the array, centred between the two
+# summing-node straps, with the tail split in halves at the row ends. The
+# output row below is mirrored about the output short, so both outputs run
+# on one track each, straight to their hold switches.
 set rows [list \
+    [concat \
+        [list {mos xota_XMTa pmos 5 0.35 36 xota_tail xota_vbp vdd} \
+              {mos XSSP  nmos 5 0.13 2 sump p1e vcmi}] \
+        $input_pair \
+        [list {mos XSSN  nmos 5 0.13 2 sumn p1e vcmi} \
+              {mos xota_XMTb pmos 5 0.35 36 xota_tail xota_vbp vdd}]] \
     [list \
-        {mos XSSP  nmos 5 0.13 2 sump p1e vcmi} \
-        {mos XSSN  nmos 5 0.13 2 sumn p1e vcmi} \
+        {mos xota_XMCNP nmos 10 0.2  6 voutp xota_gnp xota_foldp} \
+        {mos xota_XMCPP pmos 10 0.2  6 voutp xota_gpp xota_upp} \
+        {cap xota_XCMP  8.9 voutp xota_vcmfb} \
+        {mos xota_XSP1N nmos 2  0.5  1 voutp pre vocm} \
+        {mos xota_XSP1P pmos 2  0.13 1 voutp preb vocm} \
+        {mos xota_XSS1N nmos 1  0.5  1 xota_rop p1 voutp} \
+        {mos xota_XSS1P pmos 1  0.13 1 xota_rop p1b voutp} \
+        {mos XSFPN nmos 5 0.5  4 cfp p2 voutp} \
+        {mos XSFPP pmos 5 0.13 4 cfp p2b voutp} \
+        {mos XSON  nmos 5 0.5  2 voutp p1 voutn} \
+        {mos XSOP  pmos 5 0.13 2 voutp p1b voutn} \
+        {mos XSFNP pmos 5 0.13 4 cfn p2b voutn} \
+        {mos XSFNN nmos 5 0.5  4 cfn p2 voutn} \
+        {mos xota_XSS2P pmos 1  0.13 1 xota_ron p1b voutn} \
+        {mos xota_XSS2N nmos 1  0.5  1 xota_ron p1 voutn} \
+        {mos xota_XSP2P pmos 2  0.13 1 voutn preb vocm} \
+        {mos xota_XSP2N nmos 2  0.5  1 voutn pre vocm} \
+        {cap xota_XCMN  8.9 voutn xota_vcmfb} \
+        {mos xota_XMCPN pmos 10 0.2  6 voutn xota_gpn xota_upn} \
+        {mos xota_XMCNN nmos 10 0.2  6 voutn xota_gnn xota_foldn}] \
+    [list \
         {mos XDPN  nmos 5 0.13 2 csn dp vrefn} \
         {mos XDNN  nmos 5 0.13 2 csp dn vrefn} \
         {mos XDZN  nmos 5 0.5  4 csp dz csn} \
         {mos XDZP  pmos 5 0.13 4 csp dzb csn} \
         {mos XDPP  pmos 5 0.13 4 csp dpb vrefp} \
         {mos XDNP  pmos 5 0.13 4 csn dnb vrefp} \
-        {mos XSFPN nmos 5 0.5  4 cfp p2 voutp} \
-        {mos XSFPP pmos 5 0.13 4 cfp p2b voutp} \
-        {mos XSFNN nmos 5 0.5  4 cfn p2 voutn} \
-        {mos XSFNP pmos 5 0.13 4 cfn p2b voutn} \
-        {mos XSON  nmos 5 0.5  2 voutp p1 voutn} \
-        {mos XSOP  pmos 5 0.13 2 voutp p1b voutn}] \
-    [list \
-        {cap xota_XCMP  8.9 voutp xota_vcmfb} \
-        {cap xota_XCMN  8.9 voutn xota_vcmfb} \
         {cap xota_XCRP  8.9 xota_rop xota_rcp} \
         {cap xota_XCRN  8.9 xota_ron xota_rcn} \
         {cap xota_XCBPP 5   xota_gpp vdd} \
@@ -494,25 +524,12 @@ set rows [list \
         {mos xota_XSH3P pmos 1 0.13 1 xota_rcp p2b xota_vcmref} \
         {mos xota_XSH4N nmos 1 0.5  1 xota_rcn p2 xota_vcmref} \
         {mos xota_XSH4P pmos 1 0.13 1 xota_rcn p2b xota_vcmref} \
-        {mos xota_XSS1N nmos 1 0.5  1 xota_rop p1 voutp} \
-        {mos xota_XSS1P pmos 1 0.13 1 xota_rop p1b voutp} \
-        {mos xota_XSS2N nmos 1 0.5  1 xota_ron p1 voutn} \
-        {mos xota_XSS2P pmos 1 0.13 1 xota_ron p1b voutn} \
         {mos xota_XSS3N nmos 1 0.5  1 xota_rcp p1 xota_vcmfb} \
         {mos xota_XSS3P pmos 1 0.13 1 xota_rcp p1b xota_vcmfb} \
         {mos xota_XSS4N nmos 1 0.5  1 xota_rcn p1 xota_vcmfb} \
         {mos xota_XSS4P pmos 1 0.13 1 xota_rcn p1b xota_vcmfb} \
-        {mos xota_XSP1N nmos 2 0.5  1 voutp pre vocm} \
-        {mos xota_XSP1P pmos 2 0.13 1 voutp preb vocm} \
-        {mos xota_XSP2N nmos 2 0.5  1 voutn pre vocm} \
-        {mos xota_XSP2P pmos 2 0.13 1 voutn preb vocm} \
         {mos xota_XSP3N nmos 2 0.5  1 xota_vcmfb pre xota_vcmref} \
         {mos xota_XSP3P pmos 2 0.13 1 xota_vcmfb preb xota_vcmref}] \
-    [concat \
-        [list {mos xota_XMCPP pmos 10 0.2 6 voutp xota_gpp xota_upp}] \
-        $input_pair \
-        [list {mos xota_XMT pmos 5 0.35 72 xota_tail xota_vbp vdd} \
-              {mos xota_XMCPN pmos 10 0.2 6 voutn xota_gpn xota_upn}]] \
     [list \
         {mos xota_XMPFP pmos 5   0.35 24 xota_upp xota_vbp vdd} \
         {mos xota_XMPCP pmos 5   0.35 12 xota_upp xota_vcmfb vdd} \
@@ -528,8 +545,6 @@ set rows [list \
         {mos xota_XMSP nmos 1.67 0.5 72 xota_foldp ibias vss} \
         {mos xota_XMSN nmos 1.67 0.5 72 xota_foldn ibias vss}] \
     [list \
-        {mos xota_XMCNP nmos 10   0.2 6 voutp xota_gnp xota_foldp} \
-        {mos xota_XMCNN nmos 10   0.2 6 voutn xota_gnn xota_foldn} \
         {mos xota_XMB0  nmos 1.67 0.5 2 xota_nref ibias vss} \
         {mos xota_XMB9  nmos 1.67 0.2 2 ibias xota_vcn xota_nref} \
         {mos xota_XMB1  nmos 1.67 0.5 1 xota_nbp ibias vss} \
@@ -546,8 +561,11 @@ set rows [list \
         {res xota_XRB1 0.5 65 xota_xref vss} \
         {res xota_XRB2 0.5 65 vdd xota_yref}]]
 
+# array shifted so that its summing-node straps straddle the input pair
+set array_left 7.3
+
 load mdac1_core
-set bottom [capacitor_array 0.0]
+set bottom [capacitor_array 0.0 $array_left]
 set width 94.0
 foreach items $rows {
     set below_nets {}
@@ -606,6 +624,19 @@ foreach net [lsort [array names by_net]] {
             set x1 [expr {min($x1, $x)}]
             set x2 [expr {max($x2, $x)}]
         }
+
+        # A shield runs the whole length of its summing-node track, spine
+        # jog included, because a bare stretch couples the summing node to
+        # the bottom-plate track beyond the shield and skews Cs/Cf.
+        foreach shield $shields {
+            lassign $shield ys guarded yg
+            if {$n eq "vss" && $ys == $y && [info exists span($guarded,$yg)]} {
+                lassign $span($guarded,$yg) g1 g2
+                set x1 [expr {min($x1, $g1)}]
+                set x2 [expr {max($x2, $g2)}]
+            }
+        }
+        set span($n,$y) [list $x1 $x2]
         rect metal3 [expr {$x1 - 0.3}] [expr {$y - 0.15}] [expr {$x2 + 0.3}] [expr {$y + 0.15}]
     }
     set first($net) [lindex $list 0]

@@ -9,7 +9,7 @@ PYTHON_EXE   ?= python3
 CORE_SPICE   := spice/mdac1_core.spice spice/ota_stage1.spice \
                 spice/booster_n.spice spice/booster_p.spice
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot layout-wiring
 
 layout: $(LAYOUT_BUILD)/mdac1_core.gds $(LAYOUT_BUILD)/mdac1_core.spice
 
@@ -30,3 +30,8 @@ $(LAYOUT_BUILD)/mdac1_core.spice: $(CORE_SPICE)
 # Picture for the datasheet, committed by hand after a layout change
 layout-plot: $(LAYOUT_BUILD)/mdac1_core.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/mdac1_core_layout.png
+
+# Wiring capacitance of the summing nodes, outputs and bottom plates
+layout-wiring: layout
+	signoff extract signoff/mdac1_core.toml
+	$(PYTHON_EXE) layout/wiring.py build/extracted/mdac1_core.spice
