@@ -144,3 +144,72 @@ def test_control_prints_operating_point_before_the_first_sweep():
     text = loops.control({"hold_diff": probe}, report=["csp", "inp"]).splitlines()
     assert text[:4] == [".control", "op", "print v(csp)", "print v(inp)"]
     assert text.index("print v(inp)") < next(i for i, line in enumerate(text) if line.startswith("ac "))
+
+
+# ---------------------------------------------------------------------------
+# flat extraction of the drawn stage-1 core
+# ---------------------------------------------------------------------------
+def flattened(drop=None):
+    """The stage-1 core as Magic writes it: one line a finger, OTA nets behind xota_."""
+    text = (ROOT / "spice/mdac1_core.spice").read_text() + (ROOT / "spice/ota_stage1.spice").read_text()
+    core = loop.subckt(text, "mdac1_core")
+    ota = loop.subckt(text, "ota_stage1")
+    pins = dict(zip(loop.ports(ota), next(line.split()[1:15] for line in core if line.startswith("XOTA"))))
+    out = [core[0]]
+    count = 0
+    for lines, net_of in ((core[1:-1], lambda n: n), (ota[1:-1], lambda n: pins.get(n, f"xota_{n}"))):
+        for line in lines:
+            fields = line.split()
+            model = loop.instance_model(fields)
+            if model in ("cparasitic", "ota_stage1", "booster_n", "booster_p") or fields[0] == drop:
+                continue
+            nodes = [net_of(node) for node in fields[1:fields.index(model)]]
+            if model == "cap_cmim":
+                out.append(f"X{count} {' '.join(nodes)} cap_cmim {' '.join(fields[-2:])}")
+                count += 1
+                continue
+            values = dict(field.split("=") for field in fields if "=" in field)
+            fingers = int(values.get("ng", 1))
+            width = float(values["w"].rstrip("u")) / fingers
+            for _ in range(fingers):
+                out.append(f"X{count} {' '.join(nodes)} {model} w={width:g}u l={values['l']}")
+                count += 1
+    out += ["C0 voutp xota_foldp 1f", "C1 voutp vss 2f", ".ends mdac1_core"]
+    return "\n".join(out) + "\n"
+
+
+def test_flat_copy_breaks_the_amplifier_side_only():
+    lines, instance = loops.probed_mdac(flattened(), "mdac1_core", "ota_stage1", "dut")
+    assert instance == "XOTA" and loops.is_flat(lines, instance)
+    on_probe = [line.split() for line in lines if "probe_xp" in line.split()[1:3] or
+                (line[0] == "X" and "probe_xp" in line.split())]
+    models = sorted(loop.instance_model(fields) for fields in on_probe if fields[0][0] == "X")
+    # XMCNP and XMCPP by finger, XCMP, XSS1N/P and XSP1N/P
+    assert models.count("sg13_lv_nmos") == 6 + 2 and models.count("sg13_lv_pmos") == 6 + 2
+    assert models.count("cap_cmim") == 1
+    assert "C0 probe_xp xota_foldp 1f" in lines and "C1 voutp vss 2f" in lines
+    assert "Vzp voutp probe_xp DC 0 AC 0" in lines
+    # the hold switches stay on the MDAC's side
+    assert any(line.split()[1:4] == ["cfp", "p2", "voutp"] for line in lines)
+    gates = [line for line in lines if line.split()[2:3] == ["xota_probe_cmg"]]
+    assert len(gates) == 24
+
+
+def test_flat_probe_names():
+    found = loops.probes("xdut", "xota", "ota_stage1", flat=True)
+    assert found["cm"] == dict(v=["v.xdut.vzc"], i=["i.xdut.izc"], x=["xdut.xota_vcmfb"],
+                               y=["xdut.xota_probe_cmg"])
+    assert found["booster_n"]["x"] == ["xdut.xota_gnp"]
+
+
+def test_flat_device_that_does_not_add_up_fails():
+    text = flattened()
+    finger = next(line for line in text.splitlines() if " xota_gnp xota_foldp " in line)
+    with pytest.raises(MeasureError):
+        loops.probed_mdac(text.replace(finger + "\n", ""), "mdac1_core", "ota_stage1", "dut")
+
+
+def test_flat_core_without_amplifier_nets_fails():
+    text = flattened().replace("xota_", "q_")
+    with pytest.raises(MeasureError):
+        loops.probed_mdac(text, "mdac1_core", "ota_stage1", "dut")

@@ -14,8 +14,9 @@ import os
 import re
 
 from bamvik import measure
-from bamvik.loop import (add_lines, devices_on, instances_of, middlebrook, netlist_text,
-                         pin_nets, ports, rename_subckt, replace_model, replace_node, subckt)
+from bamvik.loop import (add_lines, devices_on, instance_model, instances_of, middlebrook,
+                         netlist_text, pin_nets, ports, rename_subckt, replace_model, replace_node,
+                         subckt)
 from bamvik.spicerun import ROOT
 
 KEEP = "1e8"
@@ -79,8 +80,11 @@ def break_points(text, name, ota):
 def probed_mdac(text, name, ota, tag, probe=True):
     """MDAC copy with keepers, the probed OTA and differential output probes.
 
-    Returns the lines and the OTA's instance name in the copy.
+    Returns the lines and the OTA's instance name in the copy (in a flat
+    extraction, the schematic's instance name, which prefixes its nets).
     """
+    if not instances_of(subckt(text, name), ota):
+        return probed_flat_mdac(text, name, ota, tag, probe)
     instance, nets = break_points(text, name, ota)
     sum_p, sum_n, out_p, out_n = (nets[pin] for pin in ("vinp", "vinn", "voutp", "voutn"))
     lines = rename_subckt(subckt(text, name), f"{name}_{tag}")
@@ -92,6 +96,152 @@ def probed_mdac(text, name, ota, tag, probe=True):
     if probe:
         lines = replace_node(lines, instance, out_p, "probe_xp")
         lines = replace_node(lines, instance, out_n, "probe_xn")
+        extra += [f"Vzp {out_p} probe_xp DC 0 AC 0", f"Vzn {out_n} probe_xn DC 0 AC 0 180",
+                  "Izp 0 probe_xp AC 0", "Izn 0 probe_xn AC 0 180"]
+    return add_lines(lines, extra), instance
+
+
+# ---------------------------------------------------------------------------
+# flat extractions
+# ---------------------------------------------------------------------------
+# A drawn MDAC comes back flat: its devices are renumbered, and the OTA's
+# nets keep their schematic names behind the instance name (xota_vcmfb). The
+# OTA's own devices are found by their nets in the schematic, and each match
+# must add up to the schematic device's width, so that a probe never lands on
+# part of a device or on a device that only shares its nets.
+def is_flat(lines, instance):
+    return not any(line.split()[0].lower() == instance.lower() for line in lines[1:-1])
+
+
+def element_nodes(fields):
+    cut = next((i for i, field in enumerate(fields) if "=" in field), len(fields))
+    if fields[0][0].lower() == "c":
+        return fields[1:3]
+    return fields[1:cut - 1]
+
+
+MICRONS = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3, "": 1e6}
+
+
+def size(fields, key):
+    """A device's dimension in um, from a value such as w=5u or w=5e-6."""
+    for field in fields:
+        if field.lower().startswith(f"{key}="):
+            match = re.fullmatch(r"([-+0-9.e]+)([unpm]?)", field.split("=", 1)[1].lower())
+            if match:
+                return float(match.group(1)) * MICRONS[match.group(2)]
+            break
+    raise measure.MeasureError(f"{fields[0]} has no readable {key}")
+
+
+def flat_matches(lines, device, net_of):
+    """Instances in flat `lines` that together make up one schematic device line."""
+    fields = device.split()
+    model = instance_model(fields).lower()
+    nodes = [net_of(node) for node in element_nodes(fields)]
+    found = []
+    for line in lines[1:-1]:
+        candidate = line.split()
+        if candidate[0][0].lower() != "x" or instance_model(candidate).lower() != model:
+            continue
+        theirs = element_nodes(candidate)
+        if model.startswith("sg13_"):
+            same = (len(theirs) == 4 and theirs[1] == nodes[1] and theirs[3] == nodes[3]
+                    and sorted([theirs[0], theirs[2]]) == sorted([nodes[0], nodes[2]]))
+        else:
+            same = theirs == nodes
+        if same:
+            found.append(candidate)
+    if model.startswith("sg13_"):
+        width = sum(size(candidate, "w") for candidate in found)
+        if abs(width - size(fields, "w")) > 0.01 * size(fields, "w"):
+            raise measure.MeasureError(
+                f"{fields[0]}: devices on its nets add up to {width:g} um, not {size(fields, 'w'):g} um")
+    elif len(found) != 1:
+        raise measure.MeasureError(f"{fields[0]}: {len(found)} matches in the extraction, not one")
+    return [candidate[0] for candidate in found]
+
+
+def replace_nodes(lines, names, old, new):
+    """Rename node `old` to `new` on each of the named instances."""
+    for name in names:
+        lines = replace_node(lines, name, old, new)
+    return lines
+
+
+def probed_flat_mdac(text, name, ota, tag, probe=True):
+    """Flat MDAC copy with the probes of probed_mdac and probed_ota in place."""
+    # A drawn MDAC's schematic holds its OTA too, so the sign-off command
+    # may hand the OTA over inside the extraction only.
+    schematic = project_file(f"spice/{name}.spice")
+    try:
+        ota_text = "\n".join(subckt(text, ota))
+    except measure.MeasureError:
+        ota_text = project_file(f"spice/{ota}.spice")
+    reference = schematic + "\n" + ota_text
+    instance, nets = pin_nets(reference, name, ota, ["vinp", "vinn", "voutp", "voutn"])
+    ota_lines = subckt(reference, ota)
+    _, pins = pin_nets(reference, name, ota, ports(ota_lines))
+    prefix = f"{instance.lower()}_"
+
+    def net_of(node):
+        return pins[node] if node in pins else prefix + node
+
+    lines = rename_subckt(subckt(text, name), f"{name}_{tag}")
+    if not any(node.startswith(prefix) for line in lines[1:-1] for node in element_nodes(line.split())):
+        raise measure.MeasureError(f"{name}: no net of {instance} in the extraction")
+    devices = {line.split()[0].upper(): line for line in ota_lines[1:-1]}
+
+    # the OTA's side of each output: its devices there and the wiring to its nets
+    outputs = {}
+    for pin in ("voutp", "voutn"):
+        out = nets[pin]
+        own = []
+        for device, line in devices.items():
+            # the extraction stands in for the schematic's estimated wire loads
+            if instance_model(line.split()).lower() == "cparasitic":
+                continue
+            if pin in element_nodes(line.split()):
+                if instance_model(line.split()).lower() in ("booster_n", "booster_p"):
+                    raise measure.MeasureError(f"{ota}: {device} is a subcircuit on {pin}")
+                own += flat_matches(lines, line, net_of)
+        for line in lines[1:-1]:
+            fields = line.split()
+            if fields[0][0].lower() == "c" and out in fields[1:3]:
+                other = fields[2] if fields[1] == out else fields[1]
+                if other.startswith(prefix):
+                    own.append(fields[0])
+        outputs[pin] = own
+        others = [device for device in devices_on(lines, out) if device not in own]
+        if not others:
+            raise measure.MeasureError(f"{name}: the OTA's {pin} net {out} reaches nothing else")
+
+    # CMFB gate and booster outputs, as probed_ota breaks them
+    info = OTAS[ota]
+    controlled = [flat_matches(lines, devices[device.upper()], net_of) for device in info["controlled"]]
+    cascodes = {kind: flat_matches(lines, devices[cascode.upper()], net_of)
+                for kind, (_, cascode) in info["boosters"].items()}
+    cmfb = prefix + info["cmfb"]
+    for names in controlled:
+        lines = replace_nodes(lines, names, cmfb, f"{prefix}probe_cmg")
+    sense = ("probe_xp", "probe_xn") if probe else (nets["voutp"], nets["voutn"])
+    extra = [f"Vzc {prefix}probe_cmg {cmfb} DC 0 AC 0",
+             f"Izc 0 {cmfb} AC 0",
+             f"Ekc {prefix}probe_cmk 0 VOL='(v({sense[0]})+v({sense[1]}))/2 - v({net_of('vocm')}) "
+             f"+ v({prefix}{info['ref']})'",
+             f"Rkc {prefix}probe_cmk {cmfb} {KEEP_CM}"]
+    for kind, (node, _) in info["boosters"].items():
+        lines = replace_nodes(lines, cascodes[kind], prefix + node, f"{prefix}probe_{kind}")
+        extra += [f"Vz{kind} {prefix}probe_{kind} {prefix}{node} DC 0 AC 0", f"Iz{kind} 0 {prefix}{node} AC 0"]
+
+    sum_p, sum_n, out_p, out_n = (nets[pin] for pin in ("vinp", "vinn", "voutp", "voutn"))
+    extra += [f"Rks1 {sum_p} vcmi {KEEP_CM}", f"Rks2 {sum_n} vcmi {KEEP_CM}"]
+    for capacitor, nodes in instances_of(lines, "cap_cmim"):
+        if nodes[0] in (sum_p, sum_n) or nodes[1] in (sum_p, sum_n):
+            extra.append(f"Rk{capacitor} {nodes[0]} {nodes[1]} {KEEP}")
+    if probe:
+        lines = replace_nodes(lines, outputs["voutp"], out_p, "probe_xp")
+        lines = replace_nodes(lines, outputs["voutn"], out_n, "probe_xn")
         extra += [f"Vzp {out_p} probe_xp DC 0 AC 0", f"Vzn {out_n} probe_xn DC 0 AC 0 180",
                   "Izp 0 probe_xp AC 0", "Izn 0 probe_xn AC 0 180"]
     return add_lines(lines, extra), instance
@@ -122,14 +272,22 @@ def kept_switch(text, name="bootstrap_switch", tag="kept"):
 # ---------------------------------------------------------------------------
 # measurements: probe sources, driver and load nodes
 # ---------------------------------------------------------------------------
-def probes(dut, ota_instance, ota):
-    """Each loop: its voltage and current sources and its x (driver) and y (load) nodes."""
-    inner = f"{dut}.{ota_instance}"
-    found = {"cm": dict(v=[f"v.{inner}.vzc"], i=[f"i.{inner}.izc"],
-                        x=[f"{inner}.{OTAS[ota]['cmfb']}"], y=[f"{inner}.probe_cmg"])}
+def probes(dut, ota_instance, ota, flat=False):
+    """Each loop: its voltage and current sources and its x (driver) and y (load) nodes.
+
+    In a flat extraction the sources sit in the MDAC and the OTA's nets carry
+    its instance name as a prefix.
+    """
+    if flat:
+        sources, nodes = dut, f"{dut}.{ota_instance}_"
+    else:
+        sources = nodes = f"{dut}.{ota_instance}"
+        nodes += "."
+    found = {"cm": dict(v=[f"v.{sources}.vzc"], i=[f"i.{sources}.izc"],
+                        x=[f"{nodes}{OTAS[ota]['cmfb']}"], y=[f"{nodes}probe_cmg"])}
     for kind, (node, _) in OTAS[ota]["boosters"].items():
-        found[kind] = dict(v=[f"v.{inner}.vz{kind}"], i=[f"i.{inner}.iz{kind}"],
-                           x=[f"{inner}.{node}"], y=[f"{inner}.probe_{kind}"])
+        found[kind] = dict(v=[f"v.{sources}.vz{kind}"], i=[f"i.{sources}.iz{kind}"],
+                           x=[f"{nodes}{node}"], y=[f"{nodes}probe_{kind}"])
     return found
 
 

@@ -48,7 +48,9 @@ def stage_deck(state, supply, decision=0):
     lines, ota = loops.probed_mdac(cells, "mdac1_core", "ota_stage1", "dut")
     load_lines, _ = loops.probed_mdac(cells + "\n" + loops.project_file("spice/mdac.spice"), "mdac2",
                                       "ota_stage2", "load", probe=False)
-    text = "\n".join(loops.probed_ota(cells, "ota_stage1", "dut") + lines) + "\n"
+    flat = loops.is_flat(lines, ota)
+    amplifier = [] if flat else loops.probed_ota(cells, "ota_stage1", "dut")
+    text = "\n".join(amplifier + lines) + "\n"
     text += "\n".join(loops.probed_ota(cells, "ota_stage2", "load") + load_lines) + "\n"
     text += loops.sources(supply)
     text += "Vcm   cm 0 0.6\nRcmp  cm inp 50\nRcmn  cm inn 50\n"
@@ -77,7 +79,7 @@ def stage_deck(state, supply, decision=0):
         gate, top = 0.0, supply
     text += (f".nodeset v(xbsp.gate)={gate:.3f} v(xbsp.top)={top:.3f} "
              f"v(xbsn.gate)={gate:.3f} v(xbsn.top)={top:.3f}\n")
-    probes = loops.probes("xdut", ota.lower(), "ota_stage1")
+    probes = loops.probes("xdut", ota.lower(), "ota_stage1", flat=flat)
     if state == "hold":
         probes["diff"] = loops.differential("xdut", "op", "on")
     return text, probes
