@@ -214,15 +214,21 @@ set tracks {}
 set shields {}
 set metal4_used {}
 
-# Where a summing node runs, the two halves of each differential pair take
-# the first and the last track of a block, to keep them from coupling to the
-# other side. Elsewhere both halves of a pair sit side by side at the top, so
-# that their straps have the same length.
-proc order_tracks {nets} {
+# The summing nodes take the tracks next to their devices, each between two
+# vss shields, so that their straps cross no other track. Where they run,
+# the two halves of each other differential pair take the first and the last
+# of the remaining tracks, to keep them from coupling to the other side.
+# Elsewhere both halves of a pair sit side by side at the top, so that their
+# straps have the same length.
+proc order_tracks {nets {from above}} {
     set first {}
     set last {}
-    if {"sump" in $nets || "sumn" in $nets} {
-        foreach {plus minus} {sump sumn voutp voutn csp csn cfp cfn} {
+    set summing {}
+    foreach net {sump sumn} {
+        if {$net in $nets} { lappend summing shield:$net $net shield:$net }
+    }
+    if {[llength $summing]} {
+        foreach {plus minus} {voutp voutn csp csn cfp cfn} {
             if {$plus in $nets} { lappend first $plus }
             if {$minus in $nets} { set last [linsert $last 0 $minus] }
         }
@@ -231,15 +237,12 @@ proc order_tracks {nets} {
             if {$net in $nets} { lappend first $net }
         }
     }
-    set middle [lmap n $nets {expr {$n in $first || $n in $last ? [continue] : $n}}]
-    set order [concat $first $middle $last]
-
-    # a vss shield track beside each summing node
-    set index [lsearch -exact $order sump]
-    if {$index >= 0} { set order [linsert $order [expr {$index + 1}] shield:sump] }
-    set index [lsearch -exact $order sumn]
-    if {$index >= 0} { set order [linsert $order $index shield:sumn] }
-    return $order
+    set placed [concat $first $last sump sumn]
+    set middle [lmap n $nets {expr {$n in $placed ? [continue] : $n}}]
+    if {$from eq "above"} {
+        return [concat $summing $first $middle $last]
+    }
+    return [concat $first $middle $last $summing]
 }
 
 # Draws the straps of one channel and records its tracks {net y xmin xmax}.
@@ -247,15 +250,16 @@ proc order_tracks {nets} {
 proc channel {from_above from_below top} {
     global track_pitch tracks metal4_used shields
     set y [expr {$top - 1.2}]
-    foreach group [list $from_above $from_below] {
-        set nets [order_tracks [lsort -unique [lmap s $group {lindex $s 0}]]]
-        foreach net $nets {
+    foreach group [list $from_above $from_below] from {above below} {
+        set nets [order_tracks [lsort -unique [lmap s $group {lindex $s 0}]] $from]
+        for {set k 0} {$k < [llength $nets]} {incr k} {
+            set net [lindex $nets $k]
             set xs {}
             if {[string match shield:* $net]} {
                 set guarded [string range $net 7 end]
                 set xs [lmap s $group {expr {[lindex $s 0] eq $guarded ? [lindex $s 1] : [continue]}}]
                 lappend tracks [list vss [snap $y] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-                set side [expr {[lindex $nets [expr {[lsearch -exact $nets $net] - 1}]] eq $guarded ? 1 : -1}]
+                set side [expr {[lindex $nets [expr {$k - 1}]] eq $guarded ? 1 : -1}]
                 lappend shields [list [snap $y] $guarded [snap [expr {$y + $side * $track_pitch}]]]
                 set y [expr {$y - $track_pitch}]
                 continue
@@ -292,8 +296,9 @@ proc channel_height {above_nets below_nets} {
 # Cs and Cf of both sides in a 4 x 4 common centroid inside a ring of dummy
 # units with both plates on vss. Every unit group has its centroid at the
 # array centre and one unit in each column. The p side takes the outer rows
-# and the n side the inner ones, so that each TopMetal1 strip of sump and sumn
-# faces only plates of its own net.
+# and the n side the inner ones. Each summing node has two TopMetal1 strips
+# of four units: sumn in the outer gaps, sump in the gaps next to the outer
+# rows, where it faces two Cs and two Cf plates of the p side.
 proc capacitor_array {top x0} {
     set unit 9.07
     set h 5.135
@@ -305,8 +310,8 @@ proc capacitor_array {top x0} {
     set pattern {{A B B A} {C D D C} {D C C D} {B A A B}}
     array set top_net    {A sumn B sumn C sump D sump}
     array set bottom_net {A csp  B cfp  C csn  D cfn}
-    array set offset     {cfp 0.55 csp 1.40 cfn 2.25 csn 3.10}
-    array set gap_net    {1 sumn 3 sump 5 sumn}
+    array set offset     {csp 0.55 cfp 1.40 cfn 2.25 csn 3.10}
+    array set gap_net    {1 sumn 2 sump 4 sump 5 sumn}
     array set count      {A 0 B 0 C 0 D 0}
     array set name       {A XCSP B XCFP C XCSN D XCFN}
 
@@ -368,6 +373,11 @@ proc capacitor_array {top x0} {
         via via6 $xv [expr {$yb + 3.2}]
         set strip_top($net) [expr {max([info exists strip_top($net)] ? $strip_top($net) : -1e9, $yb + 4.2)}]
     }
+
+    # both verticals reach the top strip, so that each node carries as much
+    # TopMetal2 as the other
+    set strip_top(sump) [expr {max($strip_top(sump), $strip_top(sumn))}]
+    set strip_top(sumn) $strip_top(sump)
     set bottom [expr {$cy(0) - $h}]
     set ys [expr {$bottom - 4.0}]
 
