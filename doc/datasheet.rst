@@ -138,6 +138,14 @@ The figures below are drawn by bamvik/plots.py from bench run folders of
    sub-ADC and flash f2 searches, the two +-Vref slots at the end, and
    every chain's common mode.
 
+.. figure:: mdac1_core_layout.png
+
+   Drawn stage-1 MDAC core (layout/mdac1_core.tcl, `make layout-plot`):
+   the 6 x 6 capacitor array with its dummy ring above the input pair,
+   the output row and the bias and booster rows; 45,681 um2, DRC and LVS
+   clean in signoff/mdac1_core.toml. The converter benches still take the
+   schematic core (design notes 2.17).
+
 .. figure:: ota1_gain_cold.png
 
    Stage-1 OTA gain at the cold corner (ota1_gain, the stopped sign-off

@@ -389,6 +389,34 @@ sit below 0.1 V at the operating point, as the sampling deck checks its
 plates; the gates read under 0.1 mV at typical, cold and that crossing
 (signoff sim of 24 December, schematic).
 
+2.17 Stage-1 core wiring
+------------------------
+The first drawn core carried 53 and 65 fF on the summing nodes and 118 and
+125 fF on the outputs, against the schematic's estimated 15 and 20 fF. The
+input pair now sits under the capacitor array, the output devices share
+one mirrored row, and each summing node has two TopMetal1 strips and
+shielded tracks next to its devices. The extraction then gives 58.3 and
+59.5 fF on the summing nodes, 91.4 and 88.3 fF on the outputs and a Cs/Cf
+error of 0.002 % (signoff run of signoff/mdac1_core.toml, 24 December).
+The array alone puts 25 to 32 fF on each summing node, and the kit's
+transistor fingers couple about 0.14 fF per um of width from drain to
+source, about 25 fF on each output.
+
+With the extraction in the converter's benches (wiring capacitance only),
+mdac1_settle reads 1.365 LSB at cold and 1.309 LSB at typical against the
+0.5 LSB row, and nearly all of it is an output offset of -1.8 mV; drift,
+gain (1.9984) and DAC step (0.39859 V) are close to ideal, so the amplifier
+still settles in time. With the core's wiring capacitors removed from the
+deck the offset is -0.07 mV and the error 0.547 LSB; without the
+summing-node wiring alone, -1.37 mV; without the OTA's internal wiring
+alone, -1.88 mV. The offset therefore comes from unequal couplings among
+the outputs, the bottom plates and the clock and reference lines, which
+are still to be separated (p1e couples 0.42 fF into sump against 0.26 fF
+into sumn, about -0.35 mV of it). mdac1_loop is met on the extraction
+(84.52/59.35 deg at cold, 87.64/62.33 deg at typical). The converter's
+benches keep the schematic core until the settling row holds on the
+extraction (signoff sim of 24 December, extracted, one corner a run).
+
 3. Benches
 ==========
 
