@@ -33,11 +33,11 @@ schematic, an extracted layout or the model.
 The figures below come from the schematic. Unless a row says otherwise
 they come from the sign-off run of 5a8c25d (`.ci/run` on a clean clone
 with an empty HOME, 24 December, 8 cores), which ended SIGNOFF OPEN: every
-unmet row and unbuilt part is listed in signoff/pending. The model and the
-drawn core are not in the converter's sign-off yet. The stage-1 core is
-drawn (layout/mdac1_core.tcl, `make layout`) and signed off on its own
-by signoff/mdac1_core.toml; on its extraction the settling row is missed
-(design notes 2.17), so the converter benches still take its schematic.
+unmet row and unbuilt part is listed in signoff/pending. The model is not
+built yet. The stage-1 core is drawn (layout/mdac1_core.tcl, `make
+layout`) and signed off on its own by signoff/mdac1_core.toml. On its
+extraction the settling row is missed (design notes 2.17), so the
+converter benches still take its schematic.
 
 | Row                              | Limit        | typical   | slow      | cold      | fast      | Source and run                          |
 |----------------------------------|--------------|-----------|-----------|-----------|-----------|-----------------------------------------|
@@ -82,13 +82,13 @@ instant, with the delivered common modes.
 ## 3 Use
 
 Two commands serve a fresh clone. Both need the tools of the `chip` machine
-(ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and the
+(ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`) and the
 sign-off command `signoff`.
 
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
 | `make sine` | converts the 64-conversion sine at the typical corner and prints the codes, the code error and the power |
-| `make test` | runs the measurement tests (pytest), then `signoff run signoff/bamvik.toml` whole, and prints each bench's minutes and `signoff/pending` |
+| `make test` | runs the measurement tests (pytest), builds the drawn stage-1 core (`make layout`, Magic), then `signoff run signoff/bamvik.toml` whole and `signoff run signoff/mdac1_core.toml`, and prints each bench's minutes and `signoff/pending` |
 
 `make test` is what continuous integration runs (`.ci/run`). Longer sweeps
 outside it are `make switch-sweep` (switch resistance at the cold corner)
