@@ -115,11 +115,12 @@ Comparator threshold error      16.4 mV      comparator_offset
 =============================== ============ ============================
 
 The figures below are drawn by bamvik/plots.py from bench run folders of
-24 December on this revision's circuits (schematic).
+24 December (schematic unless said); each caption names its run.
 
 .. figure:: sine_typical.png
 
-   64-conversion sine at the typical corner (converter_sine, signoff sim):
+   64-conversion sine at the typical corner (converter_sine, sign-off run of
+   48d1a6b, schematic):
    the stimulus with the judged samples, the words with the fitted sine,
    and the error of each word.
 
@@ -143,25 +144,26 @@ The figures below are drawn by bamvik/plots.py from bench run folders of
    Drawn stage-1 MDAC core (layout/mdac1_core.tcl, `make layout-plot`):
    the 6 x 6 capacitor array with its dummy ring above the input pair,
    the output row and the bias and booster rows; 45,681 um2, DRC and LVS
-   clean in signoff/mdac1_core.toml. The converter benches still take the
-   schematic core (design notes 2.17).
+   clean, in the sign-off run of 48d1a6b (signoff/mdac1_core.toml, drawn
+   layout). The converter benches still take the schematic core (design
+   notes 2.17).
 
 .. figure:: ota1_gain_cold.png
 
-   Stage-1 OTA gain at the cold corner (ota1_gain, the stopped sign-off
-   run): the sampled input, the output and the summing-node error, with
+   Stage-1 OTA gain at the cold corner (ota1_gain, sign-off run of
+   48d1a6b, schematic): the sampled input, the output and the summing-node error, with
    the judged windows at the ends of the three holds.
 
 .. figure:: backend_settle_typical.png
 
-   Backend settling at the typical corner (backend_settle, the stopped
-   sign-off run): each judged stage's output and sampled input, with the
+   Backend settling at the typical corner (backend_settle, sign-off run of
+   48d1a6b, schematic): each judged stage's output and sampled input, with the
    judged samples and reads of the last two input patterns.
 
 .. figure:: bootstrap_stress_cold.png
 
    Bootstrapped switch at the cold corner (schematic, bootstrap_stress,
-   sign-off run of 80adf17), inputs 0.3 V and 0.9 V: the boosted gate, the
+   sign-off run of 48d1a6b), inputs 0.3 V and 0.9 V: the boosted gate, the
    pull-down node and the gate-source voltage in the judged held phases
    against the supply plus 1 %.
 

@@ -66,11 +66,11 @@ The sine bench records the stage codes and its post-processor runs the
 logic's RTL on them in Icarus. The test-mode bench runs the RTL with its
 scan tester in Icarus first, plays the force bits into the converter, and
 replays the recorded codes through the RTL after.
-Figure 1 shows the typical-corner sine (signoff sim of 24 December on the
-circuits of the sign-off run): the stimulus with the judged samples, the
+Figure 1 shows the typical-corner sine (sign-off run of 48d1a6b,
+schematic): the stimulus with the judged samples, the
 words with the fitted sine, and the error. Figure 2 shows the same sine at
 the cold corner. Figure 3 shows the comparator threshold searches at the
-cold corner (signoff sim of 24 December), each decision at its judged
+cold corner (signoff sim of 24 December, schematic), each decision at its judged
 instant, with the delivered common modes.
 
 ![64-conversion sine at the typical corner](doc/sine_typical.png)
