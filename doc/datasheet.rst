@@ -95,12 +95,12 @@ signoff sim of 24 December, schematic).
 5. Performance
 ==============
 
-The main figures at the typical corner are listed below. Every figure
-comes from the schematic, in the sign-off run of 5a8c25d (.ci/run on a
-clean clone, 24 December); the README carries the figures at every
-corner. The power figure counts the
-analog supply, the references and the input common-mode source; the logic
-runs as RTL in the converter benches, so its supply is not included.
+The main figures at the typical corner are listed below. Every figure in
+the table comes from the schematic, in the sign-off run of 5a8c25d (.ci/run
+on a clean clone, 24 December); the README carries the figures at every
+corner. The power figure counts the analog supply, the references and the
+input common-mode source; the logic runs as RTL in the converter benches, so
+its supply is not included.
 
 =============================== ============ ============================
 Figure                          Typical      Bench
@@ -108,11 +108,16 @@ Figure                          Typical      Bench
 Sine code error, 64 conversions 1.17 LSB     converter_sine
 Power (analog, without logic)   3.20 mW      converter_sine
 Stage-1 OTA gain in the MDAC    82.6 dB      ota1_gain
-Stage-1 settling error at 30 ns 0.28 LSB     mdac1_settle
+Stage-1 settling error at 30 ns 0.28 LSB     mdac1_settle, schematic only
 Stage-1 loop margin             90.8 deg     mdac1_loop
 Start-up after the supply ramp  0.55 us      startup
 Comparator threshold error      16.4 mV      comparator_offset
 =============================== ============ ============================
+
+The settling figure holds for the schematic core only. On the extraction of
+the drawn stage-1 core the settling row (0.5 LSB) is missed: 1.309 LSB at
+typical (mdac1_settle, signoff sim of 24 December, extracted; design notes
+2.17), and the row is missed there at every corner.
 
 The figures below are drawn by bamvik/plots.py from bench run folders of
 24 December (schematic unless said); each caption names its run.

@@ -42,7 +42,7 @@ converter benches still take its schematic.
 | Row                              | Limit        | typical   | slow      | cold      | fast      | Source and run                          |
 |----------------------------------|--------------|-----------|-----------|-----------|-----------|-----------------------------------------|
 | Stage-1 OTA gain (ota_gain)      | >= 72 dB     | 82.6 dB   | 78.0 dB   | 80.3 dB   | 86.1 dB   | schematic, ota1_gain with the bias block, tap t3, clock generator, bootstrap switches and the stage-1 sub-ADC, 10-period preamble |
-| Stage-1 settling (settling)      | <= 0.5 LSB   | 0.28 LSB  | 0.30 LSB  | 0.48 LSB  | 0.20 LSB  | schematic, mdac1_settle with D = +1, 0, -1 and the over-range recovery judged (extracted: 1.365 LSB cold and 1.309 LSB typical, missed, design notes 2.17); the kickback dummies' gate load leaves 0.02 LSB of margin at cold (design notes 2.15) |
+| Stage-1 settling (settling)      | <= 0.5 LSB   | 0.28 LSB  | 0.30 LSB  | 0.48 LSB  | 0.20 LSB  | schematic, mdac1_settle with D = +1, 0, -1 and the over-range recovery judged (extracted core: missed, 1.365 LSB cold and 1.309 LSB typical, and missed at slow and fast as well; design notes 2.17); the kickback dummies' gate load leaves 0.02 LSB of margin at cold (design notes 2.15) |
 | Stage-1 loop margin              | >= 60 deg    | 90.8 deg  | 91.6 deg  | 87.3 deg  | 89.7 deg  | schematic, mdac1_loop with a keeper across the boost capacitor and its sampling operating point started from the boosted gate |
 | Stage-1 local loops              | >= 45 deg    | 64.1 deg  | 67.9 deg  | 64.4 deg  | 60.8 deg  | schematic, mdac1_loop (CM in hold and sampling, boosters) |
 | Stage-1 loop gain at 1 kHz (own row) | >= 58.94 dB | 66.96 dB | 62.94 dB | 66.29 dB | 70.52 dB | schematic, mdac1_loop, 72 dB times the bench's feedback factor of 2/9 |
